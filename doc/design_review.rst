@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it and reported faults they could show. The table keeps each finding
+with its failing case, its severity, the fix taken into the design, and the test or run that covers it.
+A second reading of the plan later gave three more cases (S1 to S3). Where a covering run does not exist
+yet, the item stands in ``signoff/pending`` with the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the resistor's temperature coefficients and the MIM edge term, k spans 0.74 (ss, hot) to
+       1.37 (ff, cold). Coefficients for a narrower window leave a closed-loop pole outside the unit circle
+       at 12 MHz and miss 30 dB at ss_hot.
+     - serious
+     - ``qref`` charges a MIM unit with a copy of the reference current for one clock period and sets the
+       ladder current from the held voltage through ladder-type resistors, so dq follows T/(R·C) and
+       k = 2·C_q/C_int is a capacitor ratio. C_int is built from two C_q units.
+     - ``qref`` run at tt (held voltage, ladder current, dq) recorded in the design notes; the model bench
+       printing k and the pole radius at every corner is pending with the real-number model;
+       ``overload`` and ``blocker_rejection`` at ss_hot and ff_cold.
+   * - R2
+     - The cancellation path (comparator, select logic, driver) takes about 0.3 period at ss_hot and about
+       0.1 at ff_cold; coefficients designed for one delay are unstable at the other.
+     - serious
+     - The logic registers all 17 candidate codes already decoded to the DAC switch pattern; one level of
+       transmission-gate selection inside ``cdac``, driven by the one-hot edge of the thermometer code,
+       picks the candidate. The coefficient script designs over a delay range of 0.1 to 0.3 period.
+     - ``loop`` prints the clock-to-switch delay of the cancellation DAC (``cdac_delay_ns``) at every
+       corner; ``overload`` and ``blocker_rejection`` at ff_cold.
+   * - R3
+     - With two numerator taps the 12 MHz setting reaches only 27.6 dB with no phase margin.
+     - serious
+     - Third tap ``b2`` added as a pin and in the logic.
+     - ``rtl`` bench: every coefficient, ``b2`` non-zero, against the bit-true model; coefficient script
+       tests.
+   * - R4
+     - The cancellation loop gain at 1 MHz passes the high-pass, whose corner moves with R_DAC·C_DAC,
+       so the in-band gain moves by up to +0.82/-0.54 dB at 12 MHz.
+     - serious
+     - The coefficient script bounds the in-band deviation at the corner values of the high-pass to
+       ±0.45 dB.
+     - Coefficient script's per-corner table (recorded in the design notes); ``inband_gain`` is pending
+       with the real-number model.
+   * - R5
+     - With the real delays and k spread, 45° of phase margin is lost above about 6 MHz.
+     - serious
+     - Stability and attenuation take priority in the coefficient design; the phase margin row keeps its
+       limit and is expected to stay unmet above about 7 MHz.
+     - Coefficient script's per-corner output; ``phase_margin`` pending with the real-number model.
+   * - R6
+     - Signal peaking plus the blocker's excursion within a period drive the integrator to ±0.53 to
+       ±0.73 V per side against ±0.45 V planned.
+     - serious
+     - dq = 60 mV with C_int = 0.81 pF a side; op-amp swing target ±0.5 V per side at 1.62 V; the swing
+       budget includes A·ω·T²/(8·C_int).
+     - ``loop`` and ``tone`` print the peak integrator swing (``swing_peak_v``, ``swing_diff_v``).
+   * - R7
+     - A 6-bit cancellation DAC clips on a 12 MHz blocker with a tone, and at ff_cold at 4 MHz.
+     - serious
+     - 7-bit code −64…+63 in main-DAC steps; the requantizer saturates and clamps its error register.
+     - ``rtl`` bench directed case at both rails with the clamp checked.
+   * - R8
+     - The integrator's feedback factor at 1 MHz makes a loop-gain target there meaningless; what counts
+       is the k loss from finite bandwidth.
+     - moderate
+     - Op-amp targets: DC gain ≥ 60 dB, GBW in place ≥ 500 MHz at ss_hot; k measured by the model bench.
+     - ``amplifier_stability``; k from the model bench (pending).
+   * - R9
+     - Forming a1·u[n−1] after y[n−1] resolves needs about 20 ns at the slow corner.
+     - moderate
+     - The recursion is rearranged as u[n] = b0·y[n] + P[n] with P[n] = (b1 + a1·b0)·y[n−1] + a1·P[n−1]
+       + b2·y[n−2] − a2·u[n−2]; every multiply starts from registers and y enters through constants.
+     - ``setup_slack`` from the stock flow (pending).
+   * - R10
+     - The 576-cycle tone run takes 19 to 36 minutes at the loop bench's rate.
+     - moderate
+     - The typical loop run was timed per cycle and the tone bench sized from it (``minutes`` set).
+     - CI wall time recorded in the README.
+   * - R11
+     - At the operating point the comparator latches sit at their symmetric point, an unknown to the
+       logic, which keeps it; falling back to ``uic`` starts the bias from zero.
+     - moderate
+     - Latch outputs, integrator outputs, the high-pass node and the ``qref`` hold node are set by
+       ``.ic`` (no ``uic``), ``rst_n`` is released before the first clock edge, and the bench fails on a
+       non-converged operating point, on a logic input that is unknown at a clock edge, or on a code
+       that is not a thermometer.
+     - ``loop`` bench failure checks; ``logic_reset``.
+   * - S1
+     - The clock edge that makes the logic capture y[n] also fires the comparators; a fast comparator can
+       change its latch before a late flop of the clock tree captures, and the flow sees no such
+       constraint.
+     - serious
+     - Not built yet: the flow's constraints must bound the thermometer inputs by the comparator's
+       simulated minimum and maximum delay and the candidate outputs by the ``cdac`` deadline.
+     - Pending with the logic flow.
+   * - S2
+     - dq follows T/(R·C), so on a fast, low-RC chip at 1.62 V it grows towards 82 mV and the integrator's
+       peak swing approaches ±0.6 V per side, more than the op-amp's ±0.5 V target.
+     - serious
+     - Not settled: a recorded loop run at ff with low R and C at 1.62 V decides between a smaller dq and
+       a wider swing.
+     - Pending: crossed-corner loop run.
+   * - S3
+     - ``qref`` may move k by ±5 % and the op-amp's finite bandwidth by about 8 % more at ss_hot, while
+       the feasibility analysis assumed ±3 %.
+     - serious
+     - Not settled: one ±3 % k window over all corners, split between ``qref`` and the op-amp, checked
+       with integrator simulations before layout.
+     - Pending with the model bench that measures k at each corner.

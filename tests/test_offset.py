@@ -1,0 +1,108 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dacnotch.offset import OffsetError, offsets, parse_evaluations, rms, trip_point, worst
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def line(round_, j, vin, ref, y, q):
+    return f"eval {round_} {j} {vin} {ref} {y} {q}"
+
+
+def linear_log(trips, slope=20.0):
+    # three evaluations a comparator at -4, +1 and +6 mV from its reference, y linear in overdrive
+    lines = []
+    for j in range(1, 17):
+        ref = (j - 8.5) * 0.06
+        for round_, u in enumerate((-0.004, 0.001, 0.006), start=1):
+            y = slope * (u - trips[j - 1])
+            lines.append(line(round_, j, ref + u, ref, y, int(y > 0)))
+    return "\n".join(["some ngspice chatter", *lines, "done"])
+
+
+# KNOWN ANSWERS
+def test_offsets_of_a_linear_response():
+    trips = [0.0005 * (j - 8) for j in range(1, 17)]
+    found = offsets(parse_evaluations(linear_log(trips)))
+    assert found == pytest.approx(trips, abs=1e-9)
+
+
+def test_offset_sign_follows_the_trip_point():
+    above = trip_point([(-0.002, -0.04, 0), (0.004, 0.08, 1)])
+    assert above == pytest.approx(0.0)
+    shifted = trip_point([(0.001, -0.02, 0), (0.004, 0.04, 1)])
+    assert shifted == pytest.approx(0.002)
+    assert trip_point([(-0.004, -0.04, 0), (-0.001, 0.02, 1)]) == pytest.approx(-0.002)
+
+
+def test_tightest_bracket_is_used():
+    evaluations = [(-0.012, -0.2, 0), (0.0, 0.2, 1), (-0.004, -0.03, 0), (-0.001, 0.06, 1)]
+    assert trip_point(evaluations) == pytest.approx(-0.003)
+    assert trip_point(list(reversed(evaluations))) == pytest.approx(-0.003)
+
+
+def test_rms_and_worst():
+    assert rms([0.003, -0.004]) == pytest.approx(0.0035355339)
+    assert worst([0.002, -0.005, 0.004]) == -0.005
+    assert worst([-0.005, 0.006]) == 0.006
+    assert worst([0.006, -0.005]) == 0.006
+
+
+# BAD INPUT
+def test_unbracketed_comparator_fails():
+    trips = [0.0] * 16
+    trips[4] = 0.02
+    with pytest.raises(OffsetError, match="comparator 5"):
+        offsets(parse_evaluations(linear_log(trips)))
+
+
+def test_missing_comparator_fails():
+    text = "\n".join(l for l in linear_log([0.0] * 16).splitlines() if not l.startswith("eval 1 7 ")
+                     and not l.startswith("eval 2 7 ") and not l.startswith("eval 3 7 "))
+    with pytest.raises(OffsetError, match="comparator 7"):
+        offsets(parse_evaluations(text))
+
+
+def test_garbled_line_fails():
+    text = linear_log([0.0] * 16).replace("eval 2 3 ", "eval 2 3 nan-ish ", 1)
+    with pytest.raises(OffsetError):
+        parse_evaluations(text)
+
+
+def test_latched_decision_against_y_fails():
+    with pytest.raises(OffsetError, match="disagrees"):
+        trip_point([(-0.004, -0.08, 1), (0.004, 0.08, 1)])
+
+
+def test_non_monotonic_y_fails():
+    with pytest.raises(OffsetError, match="monotonic"):
+        trip_point([(0.004, -0.01, 0), (0.001, 0.01, 1)])
+
+
+def test_empty_log_fails():
+    with pytest.raises(OffsetError):
+        offsets(parse_evaluations(""))
+    with pytest.raises(OffsetError):
+        rms([])
+
+
+def test_bench_without_environment_fails(tmp_path):
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=ROOT,
+                         env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def test_bench_with_missing_netlist_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"),
+                       SIGNOFF_NETLIST=str(tmp_path / "missing.spice"), SIGNOFF_DIR=str(tmp_path))
+    (tmp_path / "header.sp").write_text("* empty header\n.param vdd=1.8\n")
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=ROOT,
+                         env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert "offset_rms_mv" not in run.stdout
