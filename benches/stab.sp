@@ -8,7 +8,7 @@ vref vref_source 0 1.2
 rref vref_source vref 1k
 
 * BIAS WITH THE REGULATING AND VCM LOOPS BROKEN
-xbias vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp xs xg vcm vg bias_core
+xbias vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp ib_flash xs xg vcm vg bias_core
 vreg xg xs dc 0 ac 0
 ireg 0 xs dc 0 ac 0
 vbuf vg vcm dc 0 ac 0
@@ -18,6 +18,7 @@ ibuf 0 vcm dc 0 ac 0
 xdac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xcdac ib_cdac ib_cdac vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xqref ib_qref ib_qref vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xflash ib_flash ib_flash vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * INPUT SOURCES
 vinp source_p 0 0.9

@@ -7,17 +7,19 @@ rref vref_source vref 1k
 
 * BIAS
 vown vdda bias_supply 0
-xbias bias_supply vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp bias
+xbias bias_supply vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp ib_flash bias
 
 * CONSUMERS
 vdac vdda dac_supply 0
 vcdac vdda cdac_supply 0
 vqref vdda qref_supply 0
 vopamp vdda opamp_supply 0
+vflash vdda flash_supply 0
 xdac ib_dac ib_dac dac_supply dac_supply sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xcdac ib_cdac ib_cdac cdac_supply cdac_supply sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xqref ib_qref ib_qref qref_supply qref_supply sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xopamp ib_opamp ib_opamp opamp_supply opamp_supply sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xflash ib_flash ib_flash flash_supply flash_supply sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * VCM LOAD
 * 10 kOhm to a mid-supply node stands for the cancellation path's resistors and draws a few uA
@@ -27,7 +29,7 @@ rload2 vcm_load 0 200k
 
 .control
 set num_threads=1
-save i(vdac) i(vcdac) i(vqref) i(vopamp) i(vown) v(vcm)
+save i(vdac) i(vcdac) i(vqref) i(vopamp) i(vflash) i(vown) v(vcm)
 tran 10n 10u
 let settled = -1
 meas tran settled find v(vcm) at=10u
@@ -37,7 +39,7 @@ if settled < 0
 end
 
 * RATIOS
-foreach source vdac vcdac vqref vopamp vown
+foreach source vdac vcdac vqref vopamp vflash vown
   let early = -1
   let late = -1
   meas tran early find i($source) at=4u
@@ -59,11 +61,13 @@ foreach source vdac vcdac vqref
     quit 1
   end
 end
-let late = -1
-meas tran late find i(vopamp) at=10u
-if abs(late/25e-6 - 1) > 0.2
-  echo current in vopamp is more than 20% off nominal
-  quit 1
+foreach source vopamp vflash
+  let late = -1
+  meas tran late find i($source) at=10u
+  if abs(late/25e-6 - 1) > 0.2
+    echo current in $source is more than 20% off nominal
+    quit 1
+  end
 end
 if abs(settled - 0.9) > 0.05
   echo vcm settled at $&settled

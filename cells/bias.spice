@@ -1,4 +1,4 @@
-.subckt bias_core vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp xs xg vs vg
+.subckt bias_core vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp ib_flash xs xg vs vg
 
 * REFERENCE RESISTOR
 * 48 units of 1 kOhm, the unit of the input resistors; vcm taps 36 units up
@@ -102,6 +102,11 @@ xcop1 ib_opamp vcas mop1 vssa sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 as=3.625 ad=3
 xmop1 mop1 ng vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
 xcop2 ib_opamp vcas mop2 vssa sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 as=3.625 ad=3.625 ps=25.58 pd=25.58
 xmop2 mop2 ng vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
+* two units for the comparator preamplifiers
+xcfl1 ib_flash vcas mfl1 vssa sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 as=3.625 ad=3.625 ps=25.58 pd=25.58
+xmfl1 mfl1 ng vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
+xcfl2 ib_flash vcas mfl2 vssa sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 as=3.625 ad=3.625 ps=25.58 pd=25.58
+xmfl2 mfl2 ng vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=2 as=3.625 ad=3.625 ps=25.58 pd=25.58
 
 * VCM BUFFER
 * 20 uA tail
@@ -119,6 +124,6 @@ xcv vs vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends
 
 * The stability deck breaks the regulating loop at xs-xg and the vcm loop at vs-vg of the core.
-.subckt bias vdda vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp
-xcore vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp x x vcm vcm bias_core
+.subckt bias vdda vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp ib_flash
+xcore vdda vssa vref ib_dac ib_cdac ib_qref ib_opamp ib_flash x x vcm vcm bias_core
 .ends

@@ -6,9 +6,9 @@
 
 * REFERENCE
 * eight units in parallel, so each unit carries ib/8 = I_u
-xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=20 m=8 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19 l=20 m=8 as=5.51 ad=5.51 ps=38.58 pd=38.58
 * copy of ib for the fixed sinks
-xmcopy nref ib vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=20 m=8 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xmcopy nref ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19 l=20 m=8 as=5.51 ad=5.51 ps=38.58 pd=38.58
 * 12.5 uA at about 0.35 V overdrive, long for output resistance
 xmnref nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.6 pd=20.6
 
@@ -37,8 +37,8 @@ x16 vdda ib q16 qb16 outp outn dac_unit
 .ends dac
 
 .subckt dac_unit vdda pg q qb outp outn
-* 380 um^2 for 0.2% unit sigma at about 0.26 V overdrive
-xmsrc s pg vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=20 as=5.51 ad=5.51 ps=38.58 pd=38.58
+* 380 um^2 for 0.2% unit sigma; LVT, because the standard PMOS needs 1.35 V of gate drive at ss_cold
+xmsrc s pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19 l=20 as=5.51 ad=5.51 ps=38.58 pd=38.58
 * q high steers the unit to outp
 xmswp outp qb s vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmswn outn q s vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

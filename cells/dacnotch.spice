@@ -19,7 +19,7 @@
 + s16_4 s16_5 s16_6 s16_7 s16_8 s16_9 s16_10
 
 * BIAS AND REFERENCES
-xbias vdda vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp bias
+xbias vdda vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp ib_flash bias
 xqref vdda vssa clk ib_qref vcm lad_top lad_bot qref
 
 * INPUT RESISTORS
@@ -54,7 +54,7 @@ xcin1 intp sumn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xcin2 intp sumn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * QUANTIZER
-xflash vdda vssa clk intp intn vcm lad_top lad_bot
+xflash vdda vssa clk ib_flash intp intn vcm lad_top lad_bot
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 + q13 q14 q15 q16
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12
@@ -105,5 +105,6 @@ cw_ib_dac ib_dac vssa 20f
 cw_ib_cdac ib_cdac vssa 20f
 cw_ib_qref ib_qref vssa 20f
 cw_ib_opamp ib_opamp vssa 20f
+cw_ib_flash ib_flash vssa 20f
 cw_clk clk vssa 40f
 .ends dacnotch

@@ -1,11 +1,20 @@
-.subckt flash_comparator vdda vssa ck inp inn ref_a ref_b q qb
+.subckt flash_comparator vdda vssa ck nb inp inn ref_a ref_b q qb
 
-* TAIL AND INPUT PAIRS
-xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak tail: slower integration keeps the input kickback down
-xinp xp inp tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 4.2 um^2: 1.6 mV Vt sigma a device
-xinn xn inn tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xinp
-xrefb xp ref_b tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ reference pair equal to the signal pair
-xrefa xn ref_a tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xrefb
+* PREAMPLIFIER
+* A double-pair StrongARM kicks its shared inputs by a charge that follows its own imbalance, which at
+* an outer threshold is large; the preamplifier takes that kick and feeds a latch balanced at threshold.
+xpt pt nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA tail
+xinp pa inp pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 4.2 um^2: 1.6 mV Vt sigma a device
+xinn pb inn pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xinp
+xrefb pa ref_b pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ reference pair equal to the signal pair
+xrefa pb ref_a pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xrefb
+xrla vdda pa vssa sky130_fd_pr__res_high_po w=1.41 l=60 $ 14 kOhm, gain about 3 and 0.3 ns with the latch gates
+xrlb vdda pb vssa sky130_fd_pr__res_high_po w=1.41 l=60
+
+* LATCH INPUT
+xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsp xp pb tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pb rises with the input
+xsn xn pa tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * REGENERATION
 xln on op xp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ latch NMOS, offset divided by the preamp gain
@@ -30,19 +39,15 @@ xrn1 rst set rm vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=
 xrn2 rm op vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * OUTPUT BUFFERS
-xbsp setb set vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ taper 2.5 toward the 35 fF load
-xbsn setb set vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xqp q setb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 30 fF plus wire in about 100 ps
-xqn q setb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xbrp rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
-xbrn rstb rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xqbp qb rstb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xqbn qb rstb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xqp q rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one stage from the latch, 30 fF plus wire in about 100 ps
+xqn q rst vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xqbp qb set vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xqbn qb set vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 cq q vssa 5f $ output wire
 cqb qb vssa 5f
 .ends flash_comparator
 
-.subckt flash vdda vssa clk inp inn vcm lad_top lad_bot
+.subckt flash vdda vssa clk ib inp inn vcm lad_top lad_bot
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
 
@@ -56,6 +61,11 @@ xc3n c3 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=1
 xc4p ck c3 vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58
 xc4n ck c3 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
 cck ck vssa 20f $ clock tree wire
+
+* PREAMPLIFIER BIAS
+xib ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 25 uA from bias at 1 uA/um
+xibc nb ib vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ each preamplifier tail is 4/5 of this
 
 * LADDER
 xrp8 lad_top tap_p_7 vssa sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm segment, 30 mV at 30 uA
@@ -114,20 +124,20 @@ cwi inp vssa 20f $ input wire along the array
 cwn inn vssa 20f
 
 * COMPARATORS
-x1 vdda vssa ck inp inn lad_bot lad_top q1 qb1 flash_comparator
-x2 vdda vssa ck inp inn tap_n_7 tap_p_7 q2 qb2 flash_comparator
-x3 vdda vssa ck inp inn tap_n_6 tap_p_6 q3 qb3 flash_comparator
-x4 vdda vssa ck inp inn tap_n_5 tap_p_5 q4 qb4 flash_comparator
-x5 vdda vssa ck inp inn tap_n_4 tap_p_4 q5 qb5 flash_comparator
-x6 vdda vssa ck inp inn tap_n_3 tap_p_3 q6 qb6 flash_comparator
-x7 vdda vssa ck inp inn tap_n_2 tap_p_2 q7 qb7 flash_comparator
-x8 vdda vssa ck inp inn tap_n_1 tap_p_1 q8 qb8 flash_comparator
-x9 vdda vssa ck inp inn tap_p_1 tap_n_1 q9 qb9 flash_comparator
-x10 vdda vssa ck inp inn tap_p_2 tap_n_2 q10 qb10 flash_comparator
-x11 vdda vssa ck inp inn tap_p_3 tap_n_3 q11 qb11 flash_comparator
-x12 vdda vssa ck inp inn tap_p_4 tap_n_4 q12 qb12 flash_comparator
-x13 vdda vssa ck inp inn tap_p_5 tap_n_5 q13 qb13 flash_comparator
-x14 vdda vssa ck inp inn tap_p_6 tap_n_6 q14 qb14 flash_comparator
-x15 vdda vssa ck inp inn tap_p_7 tap_n_7 q15 qb15 flash_comparator
-x16 vdda vssa ck inp inn lad_top lad_bot q16 qb16 flash_comparator
+x1 vdda vssa ck nb inp inn lad_bot lad_top q1 qb1 flash_comparator
+x2 vdda vssa ck nb inp inn tap_n_7 tap_p_7 q2 qb2 flash_comparator
+x3 vdda vssa ck nb inp inn tap_n_6 tap_p_6 q3 qb3 flash_comparator
+x4 vdda vssa ck nb inp inn tap_n_5 tap_p_5 q4 qb4 flash_comparator
+x5 vdda vssa ck nb inp inn tap_n_4 tap_p_4 q5 qb5 flash_comparator
+x6 vdda vssa ck nb inp inn tap_n_3 tap_p_3 q6 qb6 flash_comparator
+x7 vdda vssa ck nb inp inn tap_n_2 tap_p_2 q7 qb7 flash_comparator
+x8 vdda vssa ck nb inp inn tap_n_1 tap_p_1 q8 qb8 flash_comparator
+x9 vdda vssa ck nb inp inn tap_p_1 tap_n_1 q9 qb9 flash_comparator
+x10 vdda vssa ck nb inp inn tap_p_2 tap_n_2 q10 qb10 flash_comparator
+x11 vdda vssa ck nb inp inn tap_p_3 tap_n_3 q11 qb11 flash_comparator
+x12 vdda vssa ck nb inp inn tap_p_4 tap_n_4 q12 qb12 flash_comparator
+x13 vdda vssa ck nb inp inn tap_p_5 tap_n_5 q13 qb13 flash_comparator
+x14 vdda vssa ck nb inp inn tap_p_6 tap_n_6 q14 qb14 flash_comparator
+x15 vdda vssa ck nb inp inn tap_p_7 tap_n_7 q15 qb15 flash_comparator
+x16 vdda vssa ck nb inp inn lad_top lad_bot q16 qb16 flash_comparator
 .ends flash

@@ -18,10 +18,10 @@ xshai sha shab vdda vssa qref_inv
 xshbi shb shbb vdda vssa qref_inv
 
 * REFERENCE CURRENT
-* ib = 12.5 uA at about 0.3 V overdrive
-xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
-* exact copy integrated for one clock period
-xmcopy src ib vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ib = 12.5 uA at about 0.3 V overdrive; LVT leaves the bias pin above 0.6 V at ss_cold
+xmref ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* half of ib integrated for one clock period, so the held voltage stays near 0.24 V
+xmcopy src ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xmsta capa ph src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmstb capb phb src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -40,16 +40,17 @@ xch1 hold vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xch2 hold vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * VOLTAGE TO CURRENT
-* PMOS pair because hold sits near 0.5 V
-xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.6 pd=32.6
-xm1 d1 hold tail vdda sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
-xm2 gate vi tail vdda sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+* PMOS pair because hold sits near 0.24 V
+xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.6 pd=32.6
+xm1 d1 hold tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xm2 gate vi tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xm3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm4 gate d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * dominant pole of the regulating loop
 xcc gate vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmvi pd gate vi vssa sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
-* R_v = 16 ladder units, so dq = 2*R_seg/R_v * ib*T/C_q
+* LVT and wide, so its gate stays within the amplifier's output range at ss_cold
+xmvi pd gate vi vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* R_v = 8 ladder units, so dq = 2*R_seg/R_v * (ib/2)*T/C_q
 xrv1 vi rv1 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv2 rv1 rv2 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv3 rv2 rv3 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
@@ -57,21 +58,13 @@ xrv4 rv3 rv4 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv5 rv4 rv5 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv6 rv5 rv6 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrv7 rv6 rv7 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv8 rv7 rv8 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv9 rv8 rv9 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv10 rv9 rv10 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv11 rv10 rv11 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv12 rv11 rv12 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv13 rv12 rv13 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv14 rv13 rv14 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv15 rv14 rv15 vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
-xrv16 rv15 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrv8 rv7 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * LADDER CURRENT
 * 30 uA at about 0.3 V overdrive, mirrored to the top and through an NMOS pair to the bottom
-xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
-xmtop lad_top pd vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
-xmpb nb pd vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
+xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
+xmtop lad_top pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
+xmpb nb pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
 xmnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xmbot lad_bot nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 .ends qref

@@ -18,7 +18,7 @@ STEP_VOLTS = 0.060  # dq, differential
 R_DAC = 10e3
 UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
-HOLD_VOLTS = 0.475  # qref held voltage at tt; other corners settle to theirs within a few periods
+HOLD_VOLTS = 0.238  # qref held voltage at tt; other corners settle to theirs within a few periods
 BITS = 11
 
 FAILURE_PATTERNS = [
@@ -144,10 +144,15 @@ def deck(env, root, cycles, tones, start, saves, title):
     for condition in conditions:
         lines.append(".ic " + condition)
     lines.append("")
+    lines.append("* ngspice drops trtol to 1 once XSPICE devices are present, which doubles the time points;")
+    lines.append("* the bridges switch on clean edges, so the usual 7 is kept")
+    lines.append(".options klu xtrtol=7")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")
-    lines.append(f"tran 0.1n {stop:.6e} 0 0.2n")
+    lines.append("rusage all")
+    lines.append(f"tran 0.1n {stop:.6e} 0 0.4n")
+    lines.append("rusage all")
     lines.append("wrdata record.txt " + " ".join(saves))
     lines.append(".endc")
     lines.append(".end")
@@ -217,12 +222,14 @@ def main_figures(table, vdd, edges, codes, judged):
             continue
     if not delays:
         raise BenchError("the cancellation DAC never switched")
-    return {"swing_peak_v": swing, "swing_diff_v": differential, "power_mw": power * 1e3,
+    span = np.mean(table["v(xdut.lad_top)"][window] - table["v(xdut.lad_bot)"][window])
+    return {"swing_peak_v": swing, "swing_diff_v": differential, "power_mw": power * 1e3, "dq_mv": span / 7.5 * 1e3,
             "cdac_delay_ns": max(delays) * 1e9}
 
 
 SAVES = (["v(clk)"] + [f"v(q{j})" for j in range(1, 17)] + ["v(xdut.intp)", "v(xdut.intn)", "i(vdda)", "i(vref)"]
-         + [f"v(xdut.xcdac.md{bit})" for bit in range(BITS)])
+         + [f"v(xdut.xcdac.md{bit})" for bit in range(BITS)]
+         + ["v(xdut.lad_top)", "v(xdut.lad_bot)", "v(xdut.xqref.hold)"])
 
 
 def fail(message):
