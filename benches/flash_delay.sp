@@ -1,10 +1,17 @@
 flash decision time for a 5 mV overdrive on comparator 9
 
-* SUPPLIES AND LADDER
+* SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vcm vcm_source 0 0.9
-rcm vcm_source vcm 10
+vref vref_source 0 1.2
+rref vref_source vref 100
+
+* BIAS AND LADDER
+xb vdda vssa vref vcm ib_dac ib_cdac ib_qref ib_opamp ib_flash bias
+xdac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xcdac ib_cdac ib_cdac vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xqref ib_qref ib_qref vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xopamp ib_opamp ib_opamp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
 itop 0 lad_top 30u
 ibottom lad_bot 0 30u
 
@@ -13,11 +20,11 @@ vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 7.7125n 15.625n)
 rclk clk_source clk 50
 vp inp_source 0 pwl(0 0.9 1n 0.9)
 vn inn_source 0 pwl(0 0.9 1n 0.9)
-rp inp_source inp 50
-rn inn_source inn 50
+rp inp_source inp 200
+rn inn_source inn 200
 
 * ARRAY
-xf vdda vssa clk inp inn vcm lad_top lad_bot
+xf vdda vssa clk ib_flash inp inn vcm lad_top lad_bot
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 flash
 cq1 q1 0 30f
@@ -52,7 +59,7 @@ cqb13 qb13 0 30f
 cqb14 qb14 0 30f
 cqb15 qb15 0 30f
 cqb16 qb16 0 30f
-.nodeset v(xf.x9.set)=0 v(xf.x9.rst)=1.6
+.ic v(xf.x9.set)=0 v(xf.x9.rst)={vdd}
 
 .control
 set num_threads=1
@@ -61,13 +68,14 @@ op
 * INPUT AROUND THE MEASURED REFERENCE
 * edges at 2, 17.6, 33.3 and 48.9 ns see -5, +5, -5 and +5 mV of overdrive
 let reference = v(xf.tap_p_1) - v(xf.tap_n_1)
-let level = 0.9 + reference / 2 - 0.0025
+let common = v(vcm)
+let level = common + reference / 2 - 0.0025
 set pl = "$&level"
-let level = 0.9 + reference / 2 + 0.0025
+let level = common + reference / 2 + 0.0025
 set ph = "$&level"
-let level = 0.9 - reference / 2 + 0.0025
+let level = common - reference / 2 + 0.0025
 set nl = "$&level"
-let level = 0.9 - reference / 2 - 0.0025
+let level = common - reference / 2 - 0.0025
 set nh = "$&level"
 alter @vp[pwl] = [ 0 $pl 10.3n $pl 10.4n $ph 25.9n $ph 26n $pl 41.5n $pl 41.6n $ph ]
 alter @vn[pwl] = [ 0 $nl 10.3n $nl 10.4n $nh 25.9n $nh 26n $nl 41.5n $nl 41.6n $nh ]

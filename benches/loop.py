@@ -26,6 +26,8 @@ def main():
     if settle.returncode != 0:
         loopbench.fail(f"loop model failed: {settle.stderr.strip()}")
     start = loopbench.read_initial(folder / "initial.txt")
+    start["pattern"] = loopbench.selected_pattern(folder / "resonator.state", int(start["y_last"]),
+                                                  int(start["cancel_code"]))
 
     # TRANSISTOR LOOP
     amplitude = start["blocker_amplitude_codes"] * loopbench.CODE_VOLTS

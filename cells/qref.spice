@@ -1,5 +1,5 @@
 * QUANTIZER REFERENCE
-.subckt qref vdda vssa clk ib vcm lad_top lad_bot
+.subckt qref_core vdda vssa clk ib vcm lad_top lad_bot hold vi feedback
 
 * CLOCK
 xck1 clk ckb vdda vssa qref_inv
@@ -43,7 +43,7 @@ xch2 hold vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 * PMOS pair because hold sits near 0.24 V
 xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.6 pd=32.6
 xm1 d1 hold tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
-xm2 gate vi tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xm2 gate feedback tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xm3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm4 gate d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * dominant pole of the regulating loop
@@ -67,6 +67,11 @@ xmtop lad_top pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 
 xmpb nb pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.6 pd=48.6
 xmnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xmbot lad_bot nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+.ends qref_core
+
+* The stability deck breaks the regulating loop between vi and feedback of the core and sets hold itself.
+.subckt qref vdda vssa clk ib vcm lad_top lad_bot
+xcore vdda vssa clk ib vcm lad_top lad_bot hold vi vi qref_core
 .ends qref
 
 .subckt qref_inv a y vdda vssa

@@ -63,6 +63,12 @@ def latch_conditions(code, vdd):
     return lines
 
 
+def select_conditions(pattern, vdd):
+    """The cancellation DAC's switch lines for the candidate selected at t = 0. The logic's outputs reach
+    the bridges only after the operating point, so without these the DAC starts at its lowest code."""
+    return [" ".join(f"v(xdut.xcdac.m{bit})={vdd if pattern >> bit & 1 else 0}" for bit in range(BITS))]
+
+
 def qref_conditions(vdd, hold):
     """Rising edge half a period away: cap a integrating since the last edge, cap b in reset."""
     return [
@@ -122,24 +128,29 @@ def deck(env, root, cycles, tones, start, saves, title):
     analog_in = ["clk", "rstsrc"] + thermometer
     digital_in = ["dclk", "drst"] + [f"d{name}" for name in thermometer]
     lines.append("abridge_in [" + " ".join(analog_in) + "] [" + " ".join(digital_in) + "] logic_in")
-    lines.append(f".model logic_in adc_bridge in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f} rise_delay=10p fall_delay=10p")
+    lines.append("* one threshold: a band between in_low and in_high reads as unknown, and 0 -> x -> 1 is two")
+    lines.append("* rising edges to the logic")
+    lines.append(f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p")
     digital_out = [f"d{name}" for name in candidates] + [f"ddout{k}" for k in range(5)]
     lines.append("aresonator [" + " ".join(digital_in) + "]")
     lines.append(node_list("+ ", ["["] + digital_out + ["]"]) + " resonator")
-    lines.append(f'.model resonator d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/resonator_cosim.vvp"]')
+    lines.append(f'.model resonator d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/resonator_cosim.vvp"] '
+                 'delay=100p')
     lines.append("abridge_out [" + " ".join(digital_out) + "]")
     lines.append(node_list("+ ", ["["] + candidates + [f"dout{k}" for k in range(5)] + ["]"]) + " logic_out")
-    lines.append(f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p")
+    lines.append(f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p")
     lines.append("")
     lines.append("* START")
     hold = HOLD_VOLTS
     conditions = [
         f"v(xdut.intp)={VCM + start['w_dq'] * STEP_VOLTS / 2:.6f}",
         f"v(xdut.intn)={VCM - start['w_dq'] * STEP_VOLTS / 2:.6f}",
+        f"v(xdut.sump)={VCM} v(xdut.sumn)={VCM}",
         f"v(xdut.xcdac.xp)={VCM + start['i_r_codes'] * UNIT_CURRENT * R_DAC:.6f}",
         f"v(xdut.xcdac.xn)={VCM - start['i_r_codes'] * UNIT_CURRENT * R_DAC:.6f}",
     ]
     conditions += latch_conditions(int(start["y_last"]), vdd)
+    conditions += select_conditions(start["pattern"], vdd)
     conditions += qref_conditions(vdd, hold)
     for condition in conditions:
         lines.append(".ic " + condition)
@@ -159,6 +170,16 @@ def deck(env, root, cycles, tones, start, saves, title):
     return "\n".join(lines) + "\n"
 
 
+def selected_pattern(state_path, code, cancel_code):
+    """Switch pattern of the candidate for the decision held at t = 0, checked against the model's code."""
+    from dacnotch import resonator
+    registers = resonator.read_state(state_path)
+    pattern = registers["pattern"][code + 8]
+    if resonator.decode(pattern) != cancel_code:
+        raise BenchError(f"state file selects code {resonator.decode(pattern)}, the model says {cancel_code}")
+    return pattern
+
+
 def read_initial(path):
     """The model's analog state at t = 0 of the transistor run, as name = value lines."""
     values = {}
@@ -170,7 +191,7 @@ def read_initial(path):
             values[name.strip()] = float(value)
         except ValueError as error:
             raise BenchError(f"{path}:{number}: {value.strip()!r} is not a number") from error
-    for name in ("w_dq", "i_r_codes", "y_last", "blocker_phase_rad", "blocker_amplitude_codes"):
+    for name in ("w_dq", "i_r_codes", "y_last", "cancel_code", "blocker_phase_rad", "blocker_amplitude_codes"):
         if name not in values:
             raise BenchError(f"{path}: {name} missing")
     return values
@@ -217,7 +238,7 @@ def main_figures(table, vdd, edges, codes, judged):
     for bit in range(BITS):
         try:
             delays.append(measure.crossing_delays(table["time"], edges[-judged:], table[f"v(xdut.xcdac.md{bit})"],
-                                                  vdd / 2, start, last=True).max())
+                                                  vdd / 2, start, last=True, window=PERIOD / 2).max())
         except measure.MeasureError:
             continue
     if not delays:

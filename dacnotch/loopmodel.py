@@ -200,20 +200,22 @@ def read_table(path=COEFFICIENT_TABLE):
 
 # SETTLED STATE
 def settle(words, notch_frequency=12e6, level_dbfs=10.0, cycles=2000, lead=PERIOD / 2,
-           parameters=LoopParameters(), phase=0.0, following=150):
+           parameters=LoopParameters(), phase=0.0, following=150, extra=()):
     """Run the blocker from rest and stop a lead time before edge number `cycles`.
 
     The resonator registers returned are those just after edge cycles - 1. The transistor
     run starts at that instant (its t = 0), with the comparators holding decision y of
     edge cycles - 1 and both DACs already switched to it; its first rising clock edge,
     at t = lead, is model edge number `cycles`. i_r includes the DAC's half-unit offset.
-    The model's own continuation is returned for the edges from cycles - 1 on.
+    The model's own continuation is returned for the edges from cycles - 1 on. Extra tones
+    (an in-band signal beside the blocker) run from the same t = 0.
     """
     latest = PERIOD * (1 - max(parameters.d_m, parameters.d_c))
     if not 0 < lead <= latest:
         raise ValueError(f"lead must lie in (0, {latest * 1e9:.3f} ns] so that both DACs have switched")
     blocker = Tone(dbfs_to_codes(level_dbfs), notch_frequency, phase)
-    run = simulate([blocker], cycles - 1, parameters, words)
+    tones = [blocker] + list(extra)
+    run = simulate(tones, cycles - 1, parameters, words)
     state = run["state"]
     y_before, c_before = state.y, state.c
 
@@ -226,7 +228,7 @@ def settle(words, notch_frequency=12e6, level_dbfs=10.0, cycles=2000, lead=PERIO
     state.edge += 1
     w_edge = state.w
     t0 = cycles * PERIOD - lead
-    advance(state, (cycles - 1) * PERIOD, t0, [blocker], parameters, y_before, c_before)
+    advance(state, (cycles - 1) * PERIOD, t0, tones, parameters, y_before, c_before)
 
     analog = {
         "edge": cycles - 1,
@@ -246,7 +248,11 @@ def settle(words, notch_frequency=12e6, level_dbfs=10.0, cycles=2000, lead=PERIO
         "g_c": parameters.g_c,
         "tau_ns": parameters.tau * 1e9,
     }
-    whole = simulate([blocker], cycles + following, parameters, words)
+    for index, tone in enumerate(extra):
+        analog[f"tone{index}_amplitude_codes"] = tone.amplitude
+        analog[f"tone{index}_frequency_hz"] = tone.frequency
+        analog[f"tone{index}_phase_rad"] = (2 * math.pi * tone.frequency * t0 + tone.phase) % (2 * math.pi)
+    whole = simulate(tones, cycles + following, parameters, words)
     if whole["y"][cycles - 1] != state.y or whole["c"][cycles - 1] != state.c:
         raise RuntimeError("continuation does not repeat the settled run")
     continuation = {name: whole[name][cycles - 1:] for name in ("y", "c", "w")}
@@ -282,6 +288,8 @@ def main(argv=None):
     for name, default in (("k", 1.0), ("d_m", 0.075), ("d_c", 0.2), ("g_c", 1.0)):
         command.add_argument(f"--{name.replace('_', '-')}", type=float, default=default)
     command.add_argument("--tau-ns", type=float, default=70.0)
+    command.add_argument("--tone-dbfs", type=float, help="an in-band tone beside the blocker")
+    command.add_argument("--tone-hz", type=float, default=375e3)
     arguments = parser.parse_args(argv)
 
     table = read_table(arguments.table)
@@ -293,9 +301,10 @@ def main(argv=None):
     parameters = LoopParameters(arguments.k, arguments.d_m, arguments.d_c, arguments.g_c,
                                 arguments.tau_ns * 1e-9)
     words = table[notch]
+    extra = [] if arguments.tone_dbfs is None else [Tone(dbfs_to_codes(arguments.tone_dbfs), arguments.tone_hz)]
     registers, analog, continuation = settle(words, notch * 1e6, arguments.level_dbfs,
                                              arguments.cycles, arguments.lead_ns * 1e-9,
-                                             parameters, following=arguments.following)
+                                             parameters, following=arguments.following, extra=extra)
     write_settled(arguments.out, words, registers, analog, continuation)
 
     # the model's own figures over the cycles that the transistor run repeats

@@ -123,9 +123,10 @@ def sndr_db(signal, rate, frequency, band):
     return float(10 * np.log10(power / rest))
 
 
-def crossing_delays(time, reference, signal, threshold, edges_after, last=False):
+def crossing_delays(time, reference, signal, threshold, edges_after, last=False, window=None):
     """Delay from each reference edge to a crossing of signal through threshold, either way, before the
-    next edge: the first crossing, or with last the final one (a line that glitches before it settles)."""
+    next edge or within the window: the first crossing, or with last the final one (a line that glitches
+    before it settles)."""
     time = _finite("time", time)
     signal = _finite("signal", signal)
     side = signal > threshold
@@ -138,6 +139,8 @@ def crossing_delays(time, reference, signal, threshold, edges_after, last=False)
     edges = edges[edges >= edges_after]
     delays = []
     for edge, following in zip(edges, np.append(edges[1:], np.inf)):
+        if window is not None:
+            following = min(following, edge + window)
         later = crossings[(crossings > edge) & (crossings < following)]
         if later.size:
             delays.append((later[-1] if last else later[0]) - edge)

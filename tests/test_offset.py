@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -8,6 +9,13 @@ import pytest
 from dacnotch.offset import OffsetError, offsets, parse_evaluations, rms, trip_point, worst
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def line(round_, j, vin, ref, y, q):
@@ -51,6 +59,35 @@ def test_rms_and_worst():
     assert worst([0.002, -0.005, 0.004]) == -0.005
     assert worst([-0.005, 0.006]) == 0.006
     assert worst([0.006, -0.005]) == 0.006
+
+
+# BENCH SCHEDULE
+def test_every_comparator_is_tested_each_round():
+    offset_bench = bench()
+    tests = offset_bench.schedule()
+    assert len(tests) == 16 * offset_bench.ROUNDS
+    for round_ in range(1, offset_bench.ROUNDS + 1):
+        assert sorted(j for r, j, _ in tests if r == round_) == list(range(1, 17))
+    edges = [n for _, _, n in tests]
+    assert edges == sorted(set(edges))
+    assert edges[0] > offset_bench.WARM_UP
+
+
+def test_each_input_is_planned_before_it_changes():
+    # a stop lands up to one maximum step late; the input must not have moved by then
+    offset_bench = bench()
+    for _, _, n in offset_bench.schedule():
+        assert offset_bench.pause(n) + offset_bench.MAX_STEP < offset_bench.input_change(n)
+        assert offset_bench.input_change(n) + 1e-9 < offset_bench.edge(n)
+        assert offset_bench.pause(n) > offset_bench.edge(n - 1) + offset_bench.DECIDED
+
+
+def test_reference_sign_follows_the_comparator():
+    offset_bench = bench()
+    assert offset_bench.taps(16) == ("lad_top", "lad_bot")
+    assert offset_bench.taps(1) == ("lad_bot", "lad_top")
+    assert offset_bench.taps(9) == ("xf.tap_p_1", "xf.tap_n_1")
+    assert offset_bench.taps(8) == ("xf.tap_n_1", "xf.tap_p_1")
 
 
 # BAD INPUT
@@ -100,7 +137,7 @@ def test_bench_without_environment_fails(tmp_path):
 
 def test_bench_with_missing_netlist_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"),
-                       SIGNOFF_NETLIST=str(tmp_path / "missing.spice"), SIGNOFF_DIR=str(tmp_path))
+                       SIGNOFF_NETLIST=str(tmp_path / "missing.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     (tmp_path / "header.sp").write_text("* empty header\n.param vdd=1.8\n")
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=ROOT,
                          env=environment, capture_output=True, text=True, timeout=120)

@@ -1,0 +1,114 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic
+simulations at the typical corner unless a corner is named.
+
+Kit and simulator
+-----------------
+
+PMOS longer than 20 µm has no model bin
+   The first DAC unit (15/25) stopped ngspice with "could not find a valid modelname". The kit's
+   ``pfet_01v8`` and ``nfet_01v8`` bins end at L = 20 µm. The DAC unit is now 19/20 (380 µm²).
+
+Standard PMOS needs 1.26 to 1.39 V of gate drive at microamps
+   A diode-connected ``pfet_01v8`` of 19/20 at 1.56 µA sits at |Vgs| = 1.26 V (tt) to 1.35 V (ss, −40 C),
+   so at 1.62 V the bias pins fell to about 0.25 V and the cascoded sinks of ``bias`` lost their headroom.
+   The current sources and their reference diodes in ``dac``, ``cdac`` and ``qref`` are ``pfet_01v8_lvt``
+   (0.74 to 0.90 V). The op-amp keeps the standard device only where a short diode sets a level.
+
+The co-simulation shim carries 32 bits a port
+   ngspice hung as soon as the logic drove a 187-bit output. The candidate bus is split into seventeen
+   11-bit ports, declared ascending because the shim hands a port over left bit first.
+
+A fatal error in the logic does not stop ngspice
+   With a malformed state file the wrapper's ``$fatal`` ended Icarus, and ngspice went on with every logic
+   output low. The loop benches fail on any ``FATAL`` or ``UNKNOWN`` in the simulator log. Icarus's
+   ``$fscanf`` returns 0, not −1, at the end of a file, which had caused that failure.
+
+Operating point of the latches
+   With ``.ic`` on the comparator outputs alone the SR latches fell back to their own state within a few
+   hundred picoseconds, and the first decisions were not a thermometer code. The loop decks set the latch
+   nodes themselves (``set`` and ``rst`` of each comparator).
+
+Transistor loop too slow for the plan
+   The first typical loop run took 27 s of CPU a clock cycle. Most of it was device evaluation of about
+   1,300 transistors at about 200 time points a cycle. ngspice also lowers ``trtol`` to 1 once XSPICE
+   devices are present. The decks now use KLU, ``xtrtol=7`` and a 0.4 ns step ceiling, the candidate select
+   uses NMOS pass gates with a keeper instead of transmission gates, and each comparator drives its outputs
+   from one inverter stage. A cycle now takes about 4.5 s, so the 150-cycle ``loop`` run takes about
+   13 minutes and the 576-cycle ``tone`` run about 45 minutes, over the plan's 6 and 20 minutes.
+
+Quantizer
+---------
+
+The double-pair StrongARM compressed the outer thresholds
+   In the first loop run the decisions came out at about 0.65 of the integrator output in steps. With the
+   flash driven from 50 Ω its codes were 1, 2, 3 and 5 for 100 to 400 mV where 2, 3, 5 and 7 are right, and a
+   120 Ω resistor with 3 pF across the inputs made no difference. Each comparator's input pair kicks the
+   shared inputs by a charge that follows its own imbalance, which is large at an outer threshold, so the
+   error grows with the source impedance and the code. Each comparator now has a continuous-time
+   double-pair preamplifier (20 µA, gain about 2) and a single-pair StrongARM behind it, which is balanced
+   at its own threshold. From a 500 Ω source the codes are exact. The preamplifiers take 25 µA from a new
+   ``ib_flash`` output of ``bias``.
+
+The ``qref`` amplifier ran out of output range
+   With LVT input devices and 0.475 V held, the amplifier's output could not lift the follower's gate far
+   enough, and the ladder carried 22 µA instead of 30 µA (dq = 45 mV). Half the reference current is now
+   integrated (held voltage 0.24 V), R_v is eight ladder units, and the follower is a wide LVT device. dq is
+   57 mV in the first typical loop run.
+
+Comparator
+----------
+
+Latches metastable at the operating point
+   The operating point left every SR latch with both nodes at 0.84 V. The offset bench sets ``set`` and
+   ``rst`` of each comparator with ``.nodeset``.
+
+Decision memory through the latch load
+   Each comparator output first drove the top device of its NAND, so its load depended on the stored state
+   and shifted the threshold by about 3 mV toward the previous decision. The comparator outputs now drive
+   the grounded NMOS of each NAND.
+
+Trip point blurred at default tolerance
+   At the default ``reltol`` a comparator within about 2 mV of its threshold flipped back and forth as the
+   input rose. The offset bench reads the trip point from the latch's smooth differential voltage and uses
+   the latched bit only as a check.
+
+Op-amp and bias
+---------------
+
+No PMOS headroom at 1.62 V
+   ``pfet_01v8`` at L ≥ 0.35 µm needs about 1.2 V of gate drive at ss_cold, so a PMOS-input first stage had
+   no room. The second stage is an NMOS LVT common source, the first stage has PMOS current-source loads,
+   and short PMOS (L 0.15 to 0.25 µm) is used only where a diode sets a level.
+
+Feedback factor
+   C_DAC sits in series with R_DAC to vcm, so it does not load the summing node, and the integrator's
+   feedback factor at high frequency is about 0.6, not 0.1. The op-amp is compensated for a crossover near
+   0.6 of its GBW (Cc 0.34 pF with a 1 kΩ nulling resistor).
+
+Second-stage common-mode loop with no gain
+   A separate CMFB on the output PMOS had a loop gain of about 3 and left 50 to 165 mV of output
+   common-mode error. One CMFB now injects into the first-stage outputs and has the gain of both stages.
+
+Output current of the bias copies
+   The tail's current density set the second-stage current when a resistive sense drove the tail, 14 to 20 %
+   off with corner; the tail and loads now come from the bias block. An output copy ran 1.7 % high from its
+   higher drain voltage and was trimmed from 25 to 24.55 µm. The vcm buffer sat 23 to 48 mV high from the
+   drain-voltage error of an L 0.15 mirror, now L 0.2.
+
+Bias regulating loop
+   The Miller zero of a 5 µA second stage sat at 11 MHz in the right half-plane and the loop was unstable.
+   11 kΩ in series with the 5 pF Miller capacitor gives 57.6 to 87.5° over the corners.
+
+Logic and model
+---------------
+
+Coefficient search on five cores
+   NumPy's threaded matrix products made the coefficient script use about five cores. Polynomials are
+   evaluated element by element and a run uses one thread.
+
+Rounding mutations missed by random vectors
+   Exact ties are rare in random decisions, so a changed rounding constant went unseen. The RTL bench adds
+   a segment with half and quarter coefficients that produces ties.
