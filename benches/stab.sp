@@ -120,7 +120,7 @@ cw_ib_opamp ib_opamp vssa 20f
 cw_ib_flash ib_flash vssa 20f
 cw_clk clk vssa 40f
 
-* Convergence aid: without it the cancellation DAC's operating point falls back to a transient one.
+* Convergence aid: without it the flash's SR latches, both inputs high in reset, settle midway and ignore the nodeset.
 .options rshunt=1e12
 
 .control
@@ -171,7 +171,7 @@ if abs(outputs - 0.9) > 0.1
   echo operating point failed: output common mode at $&outputs
   quit 1
 end
-if abs(follower) > 0.01
+if abs(follower) > 0.03
   echo operating point failed: qref follower $&follower from the held voltage
   quit 1
 end

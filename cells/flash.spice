@@ -3,18 +3,21 @@
 * PREAMPLIFIER
 * A double-pair StrongARM kicks its shared inputs by a charge that follows its own imbalance, which at
 * an outer threshold is large; the preamplifier takes that kick and feeds a latch balanced at threshold.
-xpt pt nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA tail
-xinp pa inp pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 4.2 um^2: 1.6 mV Vt sigma a device
-xinn pb inn pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xinp
-xrefb pa ref_b pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ reference pair equal to the signal pair
-xrefa pb ref_a pt vssa sky130_fd_pr__nfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xrefb
-xrla vdda pa vssa sky130_fd_pr__res_high_po w=1.41 l=60 $ 14 kOhm, gain about 3 and 0.3 ns with the latch gates
-xrlb vdda pb vssa sky130_fd_pr__res_high_po w=1.41 l=60
+* Each input is paired with the tap it equals at threshold, so both pairs stay in their linear range
+* even at the outer thresholds.
+xpta pta nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail of the pair inp/ref_a
+xptb ptb nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA tail of the pair inn/ref_b
+xinp pa inp pta vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 6 um^2: 1.4 mV Vt sigma a device
+xrefa pb ref_a pta vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ inp's partner, equal to it at threshold
+xinn pb inn ptb vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xrefb pa ref_b ptb vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ inn's partner
+xrla vdda pa vssa sky130_fd_pr__res_high_po w=1.41 l=90 $ 21 kOhm, gain about 3 and 0.5 ns with the latch gates
+xrlb vdda pb vssa sky130_fd_pr__res_high_po w=1.41 l=90
 
 * LATCH INPUT
 xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsp xp pb tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pb rises with the input
-xsn xn pa tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp xp pb tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ pb rises with the input; 2.4 um^2, its offset divided by the preamplifier's gain
+xsn xn pa tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * REGENERATION
 xln on op xp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ latch NMOS, offset divided by the preamp gain
@@ -65,7 +68,7 @@ cck ck vssa 20f $ clock tree wire
 * PREAMPLIFIER BIAS
 xib ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 25 uA from bias at 1 uA/um
 xibc nb ib vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ each preamplifier tail is 4/5 of this
+xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ each preamplifier tail is 2/5 of this
 
 * LADDER
 xrp8 lad_top tap_p_7 vssa sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm segment, 30 mV at 30 uA

@@ -31,6 +31,7 @@ FAILURE_PATTERNS = [
     r"[Tt]ransient op started",
     r"UNKNOWN",
     r"FATAL",
+    r"IC on non-existent node",
     r"could not find a valid modelname",
 ]
 
@@ -73,11 +74,11 @@ def qref_conditions(vdd, hold):
     """Rising edge half a period away: cap a integrating since the last edge, cap b in reset."""
     return [
         f"v(xdut.xqref.hold)={hold}",
-        f"v(xdut.xqref.capa)={hold / 2}",
-        "v(xdut.xqref.capb)=0",
-        f"v(xdut.xqref.xff1.m)={vdd} v(xdut.xqref.xff1.s)={vdd}",
-        "v(xdut.xqref.xff2.m)=0",
-        f"v(xdut.xqref.xff2.s)={vdd}",
+        f"v(xdut.xqref.xcore.capa)={hold / 2}",
+        "v(xdut.xqref.xcore.capb)=0",
+        f"v(xdut.xqref.xcore.xff1.m)={vdd} v(xdut.xqref.xcore.xff1.s)={vdd}",
+        "v(xdut.xqref.xcore.xff2.m)=0",
+        f"v(xdut.xqref.xcore.xff2.s)={vdd}",
     ]
 
 

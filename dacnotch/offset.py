@@ -2,6 +2,7 @@ import math
 import re
 
 COMPARATORS = 16
+UNMEASURED = 1e8  # the bench presets every read-out to 1e9 before its meas
 
 EVALUATION = re.compile(
     r"^eval\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -34,16 +35,21 @@ def parse_evaluations(text):
             raise OffsetError(f"garbled evaluation line: {line!r}") from None
         if not all(math.isfinite(x) for x in (vin, ref, y, q)) or q not in (0.0, 1.0):
             raise OffsetError(f"garbled evaluation line: {line!r}")
+        if max(abs(vin), abs(ref), abs(y)) >= UNMEASURED:
+            raise OffsetError(f"comparator {j}: a measurement did not trigger: {line!r}")
         evaluations[j].append((vin - ref, y, int(q)))
     return evaluations
 
 
-def trip_point(evaluations, settled=0.05):
+def trip_point(evaluations, settled=0.05, widest=None, overlap=0.5e-3):
     """Overdrive where y crosses zero, interpolated inside the tightest bracket of y signs.
 
     Each evaluation is (overdrive, y, q). Every negative y must lie below every
-    positive y, and where y has grown past `settled` the latched q must agree
-    with its sign.
+    positive y, except within `overlap` volts, where y is down in the
+    simulator's noise and the middle of the overlap is taken. Where y has grown
+    past `settled` the latched q must agree with its sign. A bracket wider
+    than `widest` volts fails, since y is compressive and the interpolation
+    would be off.
     """
     for overdrive, y, q in evaluations:
         if abs(y) >= settled and q != (y > 0):
@@ -55,17 +61,21 @@ def trip_point(evaluations, settled=0.05):
     below = max(low, key=lambda e: e[0])
     above = min(high, key=lambda e: e[0])
     if below[0] >= above[0]:
-        raise OffsetError("y not monotonic in the input")
+        if below[0] - above[0] > overlap:
+            raise OffsetError("y not monotonic in the input")
+        return (below[0] + above[0]) / 2
+    if widest is not None and above[0] - below[0] > widest:
+        raise OffsetError(f"bracket {1e3 * (above[0] - below[0]):.1f} mV wide")
     share = -below[1] / (above[1] - below[1])
     return below[0] + share * (above[0] - below[0])
 
 
-def offsets(evaluations):
+def offsets(evaluations, widest=None):
     """Input-referred offset of each comparator in volts, in comparator order."""
     result = []
     for j in sorted(evaluations):
         try:
-            result.append(trip_point(evaluations[j]))
+            result.append(trip_point(evaluations[j], widest=widest))
         except OffsetError as error:
             raise OffsetError(f"comparator {j}: {error}") from None
     if len(result) != COMPARATORS:

@@ -65,21 +65,43 @@ def test_rms_and_worst():
 def test_every_comparator_is_tested_each_round():
     offset_bench = bench()
     tests = offset_bench.schedule()
-    assert len(tests) == 16 * offset_bench.ROUNDS
+    assert len(tests) == offset_bench.WARM_UP + 16 * offset_bench.ROUNDS
+    assert [j for r, j, _ in tests if r == 0] == [j for j, _ in offset_bench.CALIBRATION]
     for round_ in range(1, offset_bench.ROUNDS + 1):
         assert sorted(j for r, j, _ in tests if r == round_) == list(range(1, 17))
+        assert min(n for r, _, n in tests if r == round_) == offset_bench.first_edge(round_)
     edges = [n for _, _, n in tests]
-    assert edges == sorted(set(edges))
-    assert edges[0] > offset_bench.WARM_UP
+    assert edges == list(range(1, len(tests) + 1))
 
 
-def test_each_input_is_planned_before_it_changes():
+def test_rounds_step_one_threshold_at_a_time():
+    offset_bench = bench()
+    rounds = [[j for r, j, _ in offset_bench.schedule() if r == round_] for round_ in range(1, offset_bench.ROUNDS + 1)]
+    for sequence in rounds:
+        assert all(abs(b - a) == 1 for a, b in zip(sequence, sequence[1:]))
+    for before, after in zip(rounds, rounds[1:]):
+        assert before[-1] == after[0]
+
+
+def test_each_round_is_planned_before_its_input_changes():
     # a stop lands up to one maximum step late; the input must not have moved by then
     offset_bench = bench()
-    for _, _, n in offset_bench.schedule():
+    for round_ in range(1, offset_bench.ROUNDS + 1):
+        n = offset_bench.first_edge(round_)
         assert offset_bench.pause(n) + offset_bench.MAX_STEP < offset_bench.input_change(n)
-        assert offset_bench.input_change(n) + 1e-9 < offset_bench.edge(n)
         assert offset_bench.pause(n) > offset_bench.edge(n - 1) + offset_bench.DECIDED
+    for _, _, n in offset_bench.schedule():
+        assert offset_bench.input_change(n) + 1e-9 < offset_bench.edge(n)
+
+
+def test_calibration_input_sits_beside_the_nominal_taps():
+    offset_bench = bench()
+    input_p, input_n = offset_bench.calibration_input()
+    values_p = [float(v) for v in input_p.split()[1::2]]
+    values_n = [float(v) for v in input_n.split()[1::2]]
+    differences = [p - n for p, n in zip(values_p, values_n)][2::2]
+    assert differences == pytest.approx([-0.036, 0.036, -0.024, 0.024], abs=1e-6)
+    assert all(p + n == pytest.approx(1.8) for p, n in zip(values_p, values_n))
 
 
 def test_reference_sign_follows_the_comparator():
@@ -111,9 +133,31 @@ def test_garbled_line_fails():
         parse_evaluations(text)
 
 
+def test_measurement_that_did_not_trigger_fails():
+    text = "\n".join(l if not l.startswith("eval 2 3 ") else " ".join(l.split()[:4] + ["1e9"] + l.split()[5:])
+                     for l in linear_log([0.0] * 16).splitlines())
+    with pytest.raises(OffsetError, match="did not trigger"):
+        parse_evaluations(text)
+
+
+def test_wide_bracket_fails():
+    evaluations = [(-0.020, -0.1, 0), (0.015, 0.08, 1)]
+    assert trip_point(evaluations, widest=0.04) == pytest.approx(-0.020 + 0.1 / 0.18 * 0.035)
+    with pytest.raises(OffsetError, match="35.0 mV wide"):
+        trip_point(evaluations, widest=0.03)
+    with pytest.raises(OffsetError, match="comparator 1"):
+        offsets(parse_evaluations(linear_log([0.0] * 16)), widest=0.004)
+
+
 def test_latched_decision_against_y_fails():
     with pytest.raises(OffsetError, match="disagrees"):
         trip_point([(-0.004, -0.08, 1), (0.004, 0.08, 1)])
+
+
+def test_small_overlap_takes_its_middle():
+    evaluations = [(0.00059, -0.0001, 0), (0.00056, 0.0011, 0), (0.002, 0.0035, 1), (-0.003, -0.01, 0)]
+    assert trip_point(evaluations) == pytest.approx(0.000575)
+    assert trip_point(list(reversed(evaluations))) == pytest.approx(0.000575)
 
 
 def test_non_monotonic_y_fails():
