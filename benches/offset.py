@@ -24,9 +24,6 @@ LARGEST_STEP = 40e-3
 INSIDE = 0.15
 WIDEST_BRACKET = 30e-3
 
-# settled qref hold by corner, from 80 periods of qref, bias and the ladder alone; from the typical
-# hold the ladder moves up to 20 mV an edge at ff_cold and throws the first round off its taps
-HOLD_VOLTS = {"tt": 0.247, "ss_hot": 0.188, "ff_cold": 0.331, "ss_cold": 0.198}
 
 # warm-up edges that measure the y slope of the middle comparators, placed on the nominal taps
 CALIBRATION = [(8, -6e-3), (9, 6e-3), (8, 6e-3), (9, -6e-3)]
@@ -317,7 +314,7 @@ def main():
         sys.exit(f"missing environment variable {error}")
     except ValueError as error:
         sys.exit(f"SIGNOFF_VDD: {error}")
-    hold = HOLD_VOLTS.get(os.environ.get("SIGNOFF_CORNER", ""), loopbench.HOLD_VOLTS)
+    hold = loopbench.HOLD_VOLTS.get(os.environ.get("SIGNOFF_CORNER", ""), loopbench.HOLD_VOLTS["tt"])
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / "offset.sp"
     deck.write_text(circuit(header, netlist, vdd, hold) + ".control\n" + control() + "\n.endc\n.end\n")

@@ -18,7 +18,9 @@ STEP_VOLTS = 0.060  # dq, differential
 R_DAC = 10e3
 UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
-HOLD_VOLTS = 0.238  # qref held voltage at tt; other corners settle to theirs within a few periods
+# settled qref hold by corner, from 80 periods of qref, bias and the ladder alone; from another corner's
+# value the ladder moves up to 20 mV an edge for about 12 edges
+HOLD_VOLTS = {"tt": 0.247, "ss_hot": 0.188, "ff_cold": 0.331, "ss_cold": 0.198}
 BITS = 11
 
 FAILURE_PATTERNS = [
@@ -142,7 +144,7 @@ def deck(env, root, cycles, tones, start, saves, title):
     lines.append(f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p")
     lines.append("")
     lines.append("* START")
-    hold = HOLD_VOLTS
+    hold = HOLD_VOLTS.get(env["SIGNOFF_CORNER"], HOLD_VOLTS["tt"])
     conditions = [
         f"v(xdut.intp)={VCM + start['w_dq'] * STEP_VOLTS / 2:.6f}",
         f"v(xdut.intn)={VCM - start['w_dq'] * STEP_VOLTS / 2:.6f}",

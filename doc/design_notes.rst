@@ -112,3 +112,46 @@ Coefficient search on five cores
 Rounding mutations missed by random vectors
    Exact ties are rare in random decisions, so a changed rounding constant went unseen. The RTL bench adds
    a segment with half and quarter coefficients that produces ties.
+
+Co-simulated loop
+-----------------
+
+Two rising edges a period
+   The first co-simulated loop drifted away from the model from its first edge: the logic produced a
+   cancel code of 30 where the model gave 17. The input bridges had a band between ``in_low`` and
+   ``in_high`` that reads as unknown, and 0 to unknown to 1 is two rising edges, so the logic was clocked
+   twice a period. The input bridges now have one threshold at half the supply.
+
+Summing nodes away from virtual ground at the start
+   The integrator's outputs were set by ``.ic``, but the summing nodes took the input's instantaneous value
+   through R_in, and when the transient started the op-amp moved 0.4 V of charge onto C_int: the
+   integrator jumped by 21 steps. The summing nodes are set to vcm as well.
+
+Cancellation DAC at its lowest code at the start
+   The logic's outputs reach the bridges only after the operating point, so the DAC started at code −64
+   and dumped about 50 codes of current into the integrator before the first edge. The select lines are
+   set to the pattern of the candidate that the model's state selects, and the logic's output delay is
+   100 ps. With 10 ps the co-simulation shim reported time reversals.
+
+Preamplifier gain at the outer thresholds
+   With all four input devices on one tail, the pairs of the outer comparators were fully steered at
+   ff_cold and the gain near threshold fell to about 0.6, so the latch's offset was multiplied. Each input
+   is now paired with the tap it equals at threshold, each pair on its own 10 µA tail, and both stay
+   linear to ±450 mV.
+
+Stability deck
+--------------
+
+Real cancellation DAC in the AC deck
+   With the real ``cdac`` at the summing nodes the operating point never converged. Its high-pass network
+   (10 kΩ and 7.2 pF of the kit's devices) stands in for it in the stability deck, with an LVT diode for
+   its bias input.
+
+Held voltage without a clock
+   With the clock stopped, the ``qref`` hold node has no DC level and the regulating loop no operating
+   point. The deck drives the hold node from a source set to ib·T/(2·C_q), from the bias current and the
+   capacitor measured in the same deck.
+
+Plots read by number
+   ngspice numbers plots across analysis kinds, so the first AC sweep after two operating points is not
+   ``ac1`` and every loop figure went missing. The deck keeps the name of each plot as it is made.

@@ -16,7 +16,36 @@ temperature.
  vref ──► bias (I = VREF / R_ref, R_ref of the R_in type) ──► DAC units, qref, op-amp
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from a schematic simulation in ngspice on the kit's models (no block is drawn yet) or
+from the loop model, as marked. The transistor loop runs every analog block as transistors, with the
+resonator RTL co-simulated in Icarus through d_cosim; it starts from the settled state of the loop model
+and runs 150 clock cycles with a +10 dBFS blocker on the 12 MHz notch.
+
+| figure | limit | result | source |
+|---|---|---|---|
+| overload cycles in the last 100 of 150 (tt) | ≤ 1 | 0 | `loop` bench, tt, schematic |
+| blocker attenuation at 12 MHz (tt) | ≥ 30 dB | 31.1 dB (model: 30.8 dB) | `loop` bench, tt, schematic |
+| analog power (tt) | ≤ 14 mW | 5.35 mW | `loop` bench, tt, schematic |
+| quantizer step dq (tt) | 60 mV planned | 57.0 mV | `loop` bench, tt, schematic |
+| peak integrator swing a side (tt) | ±0.5 V target | 0.19 V | `loop` bench, tt, schematic |
+| clock edge to cancellation-DAC switch line (tt) | ≤ 3 ns at ss_hot target | 1.45 ns | `loop` bench, tt, schematic |
+| comparator offset sigma, mean over samples | ≤ 10 mV | 4.6 mV tt (10 samples); 5.3 ss_hot, 6.6 ff_cold, 5.3 ss_cold (3 each) | `offset` bench, schematic |
+| lowest phase margin of any amplifier loop | ≥ 45° | 65.9° tt; 57.6° worst (bias loop, ff_cold) | `stab` deck, four corners, schematic |
+| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 0.9995 to 1.0027 | `startup` deck, four corners, schematic |
+| logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | `rtl` bench, Icarus |
+| notch attenuation, worst corner of the coefficient design | ≥ 30 dB | 30.50 dB at every setting | coefficient design, loop equations (model) |
+| cancellation-loop phase margin, worst corner | ≥ 45° | 67.8° at 4 MHz, 44.8° at 7 MHz, 37.3° at 8 MHz, 11.2° at 12 MHz | coefficient design, loop equations (model) |
+
+The SNDR of a −3 dBFS tone beside the blocker and the model's agreement on attenuation come from the
+576-cycle `tone` bench, which runs in `make test`; its figures are printed by `signoff run`. The loop and
+tone benches at the other corners run there too. What is not met or not built yet is listed in
+`signoff/pending`, each row with its reason.
+
+A transistor loop cycle takes about 4.5 s of CPU, so `loop` takes about 15 minutes a corner and `tone`
+about 45 minutes, against 6 and 20 minutes in the plan; a whole `make test` takes about an hour on
+8 cores.
 
 ## Blocks
 
