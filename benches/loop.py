@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,15 +18,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # SETTLED STATE FROM THE MODEL
-    settle = subprocess.run([sys.executable, "-m", "dacnotch.loopmodel", "settle", "--out", str(folder),
-                             "--notch-mhz", str(NOTCH_MHZ), "--level-dbfs", str(LEVEL_DBFS)],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "model.log").write_text(settle.stdout + settle.stderr)
-    if settle.returncode != 0:
-        loopbench.fail(f"loop model failed: {settle.stderr.strip()}")
-    start = loopbench.read_initial(folder / "initial.txt")
-    start["pattern"] = loopbench.selected_pattern(folder / "resonator.state", int(start["y_last"]),
-                                                  int(start["cancel_code"]))
+    start = loopbench.settled_start(folder, ROOT, ["--notch-mhz", NOTCH_MHZ, "--level-dbfs", LEVEL_DBFS])
 
     # TRANSISTOR LOOP
     amplitude = start["blocker_amplitude_codes"] * loopbench.CODE_VOLTS
@@ -48,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (loopbench.BenchError, measure.MeasureError) as error:
-        loopbench.fail(str(error))
+    loopbench.main_guard(main)

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,17 +23,9 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # SETTLED STATE AND THE MODEL'S OWN RUN
-    settle = subprocess.run([sys.executable, "-m", "dacnotch.loopmodel", "settle", "--out", str(folder),
-                             "--notch-mhz", str(NOTCH_MHZ), "--level-dbfs", str(BLOCKER_DBFS),
-                             "--tone-dbfs", str(TONE_DBFS), "--tone-hz", str(TONE_HZ),
-                             "--following", str(CYCLES + 4)],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "model.log").write_text(settle.stdout + settle.stderr)
-    if settle.returncode != 0:
-        loopbench.fail(f"loop model failed: {settle.stderr.strip()}")
-    start = loopbench.read_initial(folder / "initial.txt")
-    start["pattern"] = loopbench.selected_pattern(folder / "resonator.state", int(start["y_last"]),
-                                                  int(start["cancel_code"]))
+    start = loopbench.settled_start(folder, ROOT, ["--notch-mhz", NOTCH_MHZ, "--level-dbfs", BLOCKER_DBFS,
+                                                   "--tone-dbfs", TONE_DBFS, "--tone-hz", TONE_HZ,
+                                                   "--following", CYCLES + 4])
     model = np.loadtxt(folder / "model.txt", skiprows=1, ndmin=2)
     if model.shape[0] < CYCLES + 1:
         loopbench.fail("the model's continuation is shorter than the transistor run")
@@ -66,7 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (loopbench.BenchError, measure.MeasureError) as error:
-        loopbench.fail(str(error))
+    loopbench.main_guard(main)

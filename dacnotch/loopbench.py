@@ -200,6 +200,27 @@ def read_initial(path):
     return values
 
 
+def settled_start(folder, root, arguments):
+    """Runs the loop model to its settled state in the bench's folder and returns the analog start."""
+    folder = Path(folder)
+    settle = subprocess.run([sys.executable, "-m", "dacnotch.loopmodel", "settle", "--out", str(folder)]
+                            + [str(argument) for argument in arguments],
+                            cwd=root, capture_output=True, text=True)
+    (folder / "model.log").write_text(settle.stdout + settle.stderr)
+    if settle.returncode != 0:
+        raise BenchError(f"loop model failed: {settle.stderr.strip()}")
+    start = read_initial(folder / "initial.txt")
+    start["pattern"] = selected_pattern(folder / "resonator.state", int(start["y_last"]), int(start["cancel_code"]))
+    return start
+
+
+def main_guard(main):
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))
+
+
 def run(deck_text, folder, log_name="ngspice.log"):
     folder = Path(folder)
     (folder / "loop.sp").write_text(deck_text)

@@ -38,6 +38,17 @@ and runs 150 clock cycles with a +10 dBFS blocker on the 12 MHz notch.
 | notch attenuation, worst corner of the coefficient design | ≥ 30 dB | 30.50 dB at every setting | coefficient design, loop equations (model) |
 | cancellation-loop phase margin, worst corner | ≥ 45° | 67.8° at 4 MHz, 44.8° at 7 MHz, 37.3° at 8 MHz, 11.2° at 12 MHz | coefficient design, loop equations (model) |
 
+At the other corners the same loop run gives (schematic, `loop` bench):
+
+| corner | overload cycles | blocker attenuation | power | dq | swing a side | clock to switch line |
+|---|---|---|---|---|---|---|
+| ss_hot | 21 | 31.8 dB | 4.11 mW | 44.6 mV | 0.40 V | 6.0 ns |
+| ff_cold | 0 | 31.4 dB | 7.21 mW | 76.0 mV | 0.26 V | 0.71 ns |
+| ss_cold | 76 | 29.2 dB | 3.66 mW | 45.8 mV | 0.89 V | 7.0 ns |
+
+At 1.62 V the cancellation path takes 6 to 7 ns from the clock edge, past the 0.3 period the coefficients
+allow for, and the loop overloads; both rows stay open for the slow corners.
+
 The SNDR of a −3 dBFS tone beside the blocker and the model's agreement on attenuation come from the
 576-cycle `tone` bench, which runs in `make test`; its figures are printed by `signoff run`. The loop and
 tone benches at the other corners run there too. What is not met or not built yet is listed in
