@@ -139,6 +139,30 @@ Preamplifier gain at the outer thresholds
    is now paired with the tap it equals at threshold, each pair on its own 10 µA tail, and both stay
    linear to ±450 mV.
 
+Cancellation path too slow at 1.62 V (open)
+   In the loop run at ss_hot and ss_cold the cancellation DAC's switch lines settle 6.0 to 7.0 ns after
+   the clock edge, against 1.45 ns at tt and 0.71 ns at ff_cold, which is beyond the 0.1 to 0.3 period
+   that the coefficients are designed for. The loop overloads in 21 (ss_hot) and 76 (ss_cold) of the last
+   100 cycles, and at ss_cold the blocker is attenuated by 29.2 dB. Not mended yet: the comparator's
+   preamplifier and latch, the one-hot decode and the pass-gate select with its keeper are the stages to
+   speed up, and the delay range of the coefficient design must then include the measured slow-corner
+   delay.
+
+Offset bench
+------------
+
+Ladder still settling during the search
+   Started from the typical held voltage, the ladder moved by up to 20 mV an edge for about 12 edges at
+   ff_cold and the first round missed its taps by up to 90 mV. ``qref`` now starts from its settled held
+   voltage at each corner (0.247 V tt, 0.188 V ss_hot, 0.331 V ff_cold, 0.198 V ss_cold, from 80 periods of
+   ``qref``, ``bias`` and the ladder alone); the loop benches use the same table.
+
+Search step from an assumed slope
+   The latch's early differential voltage changes by 7.3 to 7.9 V per volt of input at tt and the slow
+   corners but only 2.9 to 3.5 at ff_cold, so a search step set for one slope failed to bracket the outer
+   comparators at ff_cold. The bench measures the slope at the start of each run and finishes each trip
+   point by a secant inside its bracket, failing on any bracket wider than 30 mV.
+
 Stability deck
 --------------
 
