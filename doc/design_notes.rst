@@ -148,6 +148,12 @@ Cancellation path too slow at 1.62 V (open)
    speed up, and the delay range of the coefficient design must then include the measured slow-corner
    delay.
 
+Tone beside the blocker short of 50 dB (open)
+   The 576-cycle tone run at tt gives 48.9 dB SNDR where the loop model on the same stimulus gives
+   68.1 dB, with 17 of 512 samples at ±8 and a peak integrator swing of 0.34 V a side; blocker attenuation
+   agrees (31.4 dB against 30.8 dB). Not mended yet: the overloads with the tone present are the first
+   thing to trace.
+
 Offset bench
 ------------
 

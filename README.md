@@ -49,14 +49,22 @@ At the other corners the same loop run gives (schematic, `loop` bench):
 At 1.62 V the cancellation path takes 6 to 7 ns from the clock edge, past the 0.3 period the coefficients
 allow for, and the loop overloads; both rows stay open for the slow corners.
 
-The SNDR of a −3 dBFS tone beside the blocker and the model's agreement on attenuation come from the
-576-cycle `tone` bench, which runs in `make test`; its figures are printed by `signoff run`. The loop and
-tone benches at the other corners run there too. What is not met or not built yet is listed in
-`signoff/pending`, each row with its reason.
+The 576-cycle `tone` bench (tt, schematic) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
+and judges the last 512 samples:
+
+| figure | limit | transistors | model, same stimulus |
+|---|---|---|---|
+| SNDR in 1 MHz | ≥ 50 dB | 48.9 dB | 68.1 dB |
+| blocker attenuation at 12 MHz | | 31.4 dB | 30.8 dB |
+| model against transistors on attenuation | ≤ 2 dB | 0.55 dB | |
+| samples at ±8 | | 17 of 512 | |
+
+The SNDR row is not met yet. What is not met or not built yet is listed in `signoff/pending`, each row
+with its reason.
 
 A transistor loop cycle takes about 4.5 s of CPU, so `loop` takes about 15 minutes a corner and `tone`
-about 45 minutes, against 6 and 20 minutes in the plan; a whole `make test` takes about an hour on
-8 cores.
+about 45 minutes, against 6 and 20 minutes in the plan; a whole `make test` took 48 minutes on 8 cores,
+with the `tone` run as its longest path.
 
 ## Blocks
 
