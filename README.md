@@ -94,8 +94,9 @@ with the `tone` run as its longest path.
 
 ## Running it
 
-Two commands do all the set-up and work on a fresh machine (Debian with the SKY130 PDK under
-`$PDK_ROOT`, ngspice 45 with d_cosim on Icarus, Icarus Verilog 13 and `signoff` on the path):
+On a fresh machine (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim on Icarus,
+Icarus Verilog 13 and `signoff` on the path) the Python packages come from `requirements.txt`
+(`python3 -m pip install -r requirements.txt`, which `.ci/run` also does); then:
 
     make typical     # the whole loop with the blocker at the typical corner, printing its figures
     make test        # unit tests, the open items, then signoff on every configuration
