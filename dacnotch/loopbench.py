@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacnotch import measure
+from dacnotch import measure, resonator
 
 RATE = 64e6
 PERIOD = 1 / RATE
@@ -175,7 +175,6 @@ def deck(env, root, cycles, tones, start, saves, title):
 
 def selected_pattern(state_path, code, cancel_code):
     """Switch pattern of the candidate for the decision held at t = 0, checked against the model's code."""
-    from dacnotch import resonator
     registers = resonator.read_state(state_path)
     pattern = registers["pattern"][code + 8]
     if resonator.decode(pattern) != cancel_code:
