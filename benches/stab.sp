@@ -79,6 +79,8 @@ xflash vdda vssa clk ib_flash outp outn vcm lad_top lad_bot
 + code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 + code13 code14 code15 code16 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8
 + codeb9 codeb10 codeb11 codeb12 codeb13 codeb14 codeb15 codeb16
++ up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
 + flash
 * latches reset with the clock low; the SR latches start from one state
 .nodeset v(xflash.x1.set)=1.8 v(xflash.x1.rst)=0 v(xflash.x2.set)=1.8 v(xflash.x2.rst)=0 v(xflash.x3.set)=1.8 v(xflash.x3.rst)=0 v(xflash.x4.set)=1.8 v(xflash.x4.rst)=0

@@ -23,7 +23,7 @@ def pfet(name, d, g, s, width, length, kind="pfet_01v8"):
 
 def ports():
     names = ["vdda", "vssa", "ib", "vcm"]
-    names += [f"q{j}" for j in range(1, 17)] + [f"qb{j}" for j in range(1, 17)]
+    names += [f"up{j}" for j in range(1, 17)] + [f"dn{j}" for j in range(1, 17)]
     names += [f"s{i}_{b}" for i in range(CANDIDATES) for b in range(BITS)]
     names += ["outp", "outn"]
     rows = [names[k:k + 12] for k in range(0, len(names), 12)]
@@ -48,21 +48,27 @@ def main(path):
     out.append("")
 
     out.append("* ONE-HOT SELECT")
-    out.append("* candidate i is picked while exactly i comparators are high")
+    out.append("* candidate i is picked once comparator i has decided high and comparator i + 1 low. Every")
+    out.append("* select is off while the comparators are in reset, so the keepers hold the old pattern while")
+    out.append("* the logic changes the candidates, and a switch line moves once, after the decision.")
     for i in range(CANDIDATES):
-        left = "vssa" if i == 0 else f"qb{i}"
-        right = "vssa" if i == CANDIDATES - 1 else f"q{i + 1}"
-        out.append(f"xoh{i} {left} {right} oh{i} vdda vssa cdac_nor2")
+        left = "vdda" if i == 0 else f"up{i}"
+        right = "vdda" if i == CANDIDATES - 1 else f"dn{i + 1}"
+        out.append(f"xdec{i} {left} {right} selb{i} vdda vssa cdac_nand2")
+        out.append(f"xsel{i} selb{i} sel{i} vdda vssa cdac_inv")
+        out.append(f"cwsel{i} sel{i} vssa 15f")
+        out.append(f"cwselb{i} selb{i} vssa 15f")
     out.append("")
 
     out.append("* SWITCH LINES")
-    out.append("* NMOS pass gates pull a high level only to about vdda - Vt; the keeper restores it")
+    out.append("* transmission gates pass both levels at 1.62 V; a weak inverter keeps the line between decisions")
     for b in range(BITS):
         for i in range(CANDIDATES):
-            out.append(nfet(f"xpass{b}_{i}", f"s{i}_{b}", f"oh{i}", f"m{b}", 0.42, 0.15))
+            out.append(nfet(f"xpassn{b}_{i}", f"s{i}_{b}", f"sel{i}", f"m{b}", 0.42, 0.15))
+            out.append(pfet(f"xpassp{b}_{i}", f"s{i}_{b}", f"selb{i}", f"m{b}", 0.42, 0.15))
         out.append(f"cm{b} m{b} vssa 10f")
         out.append(f"xdrv{b}a m{b} mb{b} vdda vssa cdac_inv")
-        out.append(pfet(f"xkeep{b}", f"m{b}", f"mb{b}", "vdda", 0.42, 1))
+        out.append(f"xkeep{b} mb{b} m{b} vdda vssa cdac_keeper")
         out.append(f"xdrv{b}b mb{b} md{b} vdda vssa cdac_inv")
     out.append("")
 
@@ -96,12 +102,19 @@ def main(path):
     out.append(".ends cdac_inv")
     out.append("")
 
-    out.append(".subckt cdac_nor2 a b y vdda vssa")
-    out.append(nfet("xmna", "y", "a", "vssa", 0.84, 0.15))
-    out.append(nfet("xmnb", "y", "b", "vssa", 0.84, 0.15))
-    out.append(pfet("xmpa", "t", "a", "vdda", 2.52, 0.15))
-    out.append(pfet("xmpb", "y", "b", "t", 2.52, 0.15))
-    out.append(".ends cdac_nor2")
+    out.append(".subckt cdac_nand2 a b y vdda vssa")
+    out.append(nfet("xmna", "y", "a", "t", 1.0, 0.15))
+    out.append(nfet("xmnb", "t", "b", "vssa", 1.0, 0.15))
+    out.append(pfet("xmpa", "y", "a", "vdda", 0.84, 0.15))
+    out.append(pfet("xmpb", "y", "b", "vdda", 0.84, 0.15))
+    out.append(".ends cdac_nand2")
+    out.append("")
+
+    out.append(".subckt cdac_keeper a y vdda vssa")
+    out.append("* long devices, so any selected gate overrides it")
+    out.append(nfet("xmn", "y", "a", "vssa", 0.42, 1))
+    out.append(pfet("xmp", "y", "a", "vdda", 0.42, 1))
+    out.append(".ends cdac_keeper")
 
     with open(path, "w") as handle:
         handle.write("\n".join(out) + "\n")

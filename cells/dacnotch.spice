@@ -59,6 +59,10 @@ xflash vdda vssa clk ib_flash intp intn vcm lad_top lad_bot
 + q13 q14 q15 q16
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12
 + qb13 qb14 qb15 qb16
++ up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12
++ up13 up14 up15 up16
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12
++ dn13 dn14 dn15 dn16
 + flash
 
 * FEEDBACK DACS
@@ -71,10 +75,10 @@ xdac vdda vssa ib_dac
 + sumn sump dac
 
 xcdac vdda vssa ib_cdac vcm
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
-+ q13 q14 q15 q16
-+ qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12
-+ qb13 qb14 qb15 qb16
++ up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12
++ up13 up14 up15 up16
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12
++ dn13 dn14 dn15 dn16
 + s0_0 s0_1 s0_2 s0_3 s0_4 s0_5 s0_6 s0_7 s0_8 s0_9 s0_10 s1_0
 + s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s1_8 s1_9 s1_10 s2_0 s2_1
 + s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s2_8 s2_9 s2_10 s3_0 s3_1 s3_2
@@ -107,4 +111,37 @@ cw_ib_qref ib_qref vssa 20f
 cw_ib_opamp ib_opamp vssa 20f
 cw_ib_flash ib_flash vssa 20f
 cw_clk clk vssa 40f
+* decision lines from the flash to the select decode, about 150 um each
+cw_up1 up1 vssa 8f
+cw_dn1 dn1 vssa 8f
+cw_up2 up2 vssa 8f
+cw_dn2 dn2 vssa 8f
+cw_up3 up3 vssa 8f
+cw_dn3 dn3 vssa 8f
+cw_up4 up4 vssa 8f
+cw_dn4 dn4 vssa 8f
+cw_up5 up5 vssa 8f
+cw_dn5 dn5 vssa 8f
+cw_up6 up6 vssa 8f
+cw_dn6 dn6 vssa 8f
+cw_up7 up7 vssa 8f
+cw_dn7 dn7 vssa 8f
+cw_up8 up8 vssa 8f
+cw_dn8 dn8 vssa 8f
+cw_up9 up9 vssa 8f
+cw_dn9 dn9 vssa 8f
+cw_up10 up10 vssa 8f
+cw_dn10 dn10 vssa 8f
+cw_up11 up11 vssa 8f
+cw_dn11 dn11 vssa 8f
+cw_up12 up12 vssa 8f
+cw_dn12 dn12 vssa 8f
+cw_up13 up13 vssa 8f
+cw_dn13 dn13 vssa 8f
+cw_up14 up14 vssa 8f
+cw_dn14 dn14 vssa 8f
+cw_up15 up15 vssa 8f
+cw_dn15 dn15 vssa 8f
+cw_up16 up16 vssa 8f
+cw_dn16 dn16 vssa 8f
 .ends dacnotch

@@ -1,4 +1,4 @@
-.subckt flash_comparator vdda vssa ck nb inp inn ref_a ref_b q qb
+.subckt flash_comparator vdda vssa ck nb inp inn ref_a ref_b q qb up dn
 
 * PREAMPLIFIER
 * A double-pair StrongARM kicks its shared inputs by a charge that follows its own imbalance, which at
@@ -48,11 +48,22 @@ xqbp qb set vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58
 xqbn qb set vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 cq q vssa 5f $ output wire
 cqb qb vssa 5f
+
+* DECISION OUTPUTS
+* up and dn follow the latch nodes, so both sit low while the comparator is in reset and one rises
+* once it has decided. Wide NMOS, narrow PMOS: the trip point sits well under the dip that both latch
+* nodes take before regeneration.
+xupn up on vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xupp up on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdnn dn op vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches xupn, equal load on both latch nodes
+xdnp dn op vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends flash_comparator
 
 .subckt flash vdda vssa clk ib inp inn vcm lad_top lad_bot
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
++ up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
 
 * CLOCK BUFFER
 xc1p c1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 6 fF at the clk pin
@@ -127,20 +138,20 @@ cwi inp vssa 20f $ input wire along the array
 cwn inn vssa 20f
 
 * COMPARATORS
-x1 vdda vssa ck nb inp inn lad_bot lad_top q1 qb1 flash_comparator
-x2 vdda vssa ck nb inp inn tap_n_7 tap_p_7 q2 qb2 flash_comparator
-x3 vdda vssa ck nb inp inn tap_n_6 tap_p_6 q3 qb3 flash_comparator
-x4 vdda vssa ck nb inp inn tap_n_5 tap_p_5 q4 qb4 flash_comparator
-x5 vdda vssa ck nb inp inn tap_n_4 tap_p_4 q5 qb5 flash_comparator
-x6 vdda vssa ck nb inp inn tap_n_3 tap_p_3 q6 qb6 flash_comparator
-x7 vdda vssa ck nb inp inn tap_n_2 tap_p_2 q7 qb7 flash_comparator
-x8 vdda vssa ck nb inp inn tap_n_1 tap_p_1 q8 qb8 flash_comparator
-x9 vdda vssa ck nb inp inn tap_p_1 tap_n_1 q9 qb9 flash_comparator
-x10 vdda vssa ck nb inp inn tap_p_2 tap_n_2 q10 qb10 flash_comparator
-x11 vdda vssa ck nb inp inn tap_p_3 tap_n_3 q11 qb11 flash_comparator
-x12 vdda vssa ck nb inp inn tap_p_4 tap_n_4 q12 qb12 flash_comparator
-x13 vdda vssa ck nb inp inn tap_p_5 tap_n_5 q13 qb13 flash_comparator
-x14 vdda vssa ck nb inp inn tap_p_6 tap_n_6 q14 qb14 flash_comparator
-x15 vdda vssa ck nb inp inn tap_p_7 tap_n_7 q15 qb15 flash_comparator
-x16 vdda vssa ck nb inp inn lad_top lad_bot q16 qb16 flash_comparator
+x1 vdda vssa ck nb inp inn lad_bot lad_top q1 qb1 up1 dn1 flash_comparator
+x2 vdda vssa ck nb inp inn tap_n_7 tap_p_7 q2 qb2 up2 dn2 flash_comparator
+x3 vdda vssa ck nb inp inn tap_n_6 tap_p_6 q3 qb3 up3 dn3 flash_comparator
+x4 vdda vssa ck nb inp inn tap_n_5 tap_p_5 q4 qb4 up4 dn4 flash_comparator
+x5 vdda vssa ck nb inp inn tap_n_4 tap_p_4 q5 qb5 up5 dn5 flash_comparator
+x6 vdda vssa ck nb inp inn tap_n_3 tap_p_3 q6 qb6 up6 dn6 flash_comparator
+x7 vdda vssa ck nb inp inn tap_n_2 tap_p_2 q7 qb7 up7 dn7 flash_comparator
+x8 vdda vssa ck nb inp inn tap_n_1 tap_p_1 q8 qb8 up8 dn8 flash_comparator
+x9 vdda vssa ck nb inp inn tap_p_1 tap_n_1 q9 qb9 up9 dn9 flash_comparator
+x10 vdda vssa ck nb inp inn tap_p_2 tap_n_2 q10 qb10 up10 dn10 flash_comparator
+x11 vdda vssa ck nb inp inn tap_p_3 tap_n_3 q11 qb11 up11 dn11 flash_comparator
+x12 vdda vssa ck nb inp inn tap_p_4 tap_n_4 q12 qb12 up12 dn12 flash_comparator
+x13 vdda vssa ck nb inp inn tap_p_5 tap_n_5 q13 qb13 up13 dn13 flash_comparator
+x14 vdda vssa ck nb inp inn tap_p_6 tap_n_6 q14 qb14 up14 dn14 flash_comparator
+x15 vdda vssa ck nb inp inn tap_p_7 tap_n_7 q15 qb15 up15 dn15 flash_comparator
+x16 vdda vssa ck nb inp inn lad_top lad_bot q16 qb16 up16 dn16 flash_comparator
 .ends flash
