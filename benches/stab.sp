@@ -100,8 +100,8 @@ xdac vdda vssa ib_dac
 * The real cdac leaves no operating point short of a transient one, so its high-pass and bias pin stand in here.
 xcdacp sump hpfp sky130_fd_pr__cap_mim_m3_1 w=59.5 l=59.5
 xcdacn sumn hpfn sky130_fd_pr__cap_mim_m3_1 w=59.5 l=59.5
-xrdacp hpfp vcm vssa sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrdacn hpfn vcm vssa sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrdacp hpfp vcm vssa sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrdacn hpfn vcm vssa sky130_fd_pr__res_high_po w=1.41 l=24.8
 chpfp hpfp 0 0.2p
 chpfn hpfn 0 0.2p
 xcdac ib_cdac ib_cdac vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58

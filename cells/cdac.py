@@ -7,6 +7,7 @@ BITS = 11
 THERMOMETER_BITS = 7
 UNIT_WIDTH = 4.0  # um at l = 3, one I_u at about 0.2 V overdrive
 SEGMENT_UNITS = [16] * THERMOMETER_BITS + [1, 2, 4, 8]
+R_DAC_UNITS = 6  # the coefficient table's high-pass corner
 
 
 def junctions(width):
@@ -55,7 +56,7 @@ def main(path):
         left = "vdda" if i == 0 else f"up{i}"
         right = "vdda" if i == CANDIDATES - 1 else f"dn{i + 1}"
         out.append(f"xdec{i} {left} {right} selb{i} vdda vssa cdac_nand2")
-        out.append(f"xsel{i} selb{i} sel{i} vdda vssa cdac_inv")
+        out.append(f"xsel{i} selb{i} sel{i} vdda vssa cdac_inv_strong")
         out.append(f"cwsel{i} sel{i} vssa 15f")
         out.append(f"cwselb{i} selb{i} vssa 15f")
     out.append("")
@@ -65,9 +66,9 @@ def main(path):
     for b in range(BITS):
         for i in range(CANDIDATES):
             out.append(nfet(f"xpassn{b}_{i}", f"s{i}_{b}", f"sel{i}", f"m{b}", 0.42, 0.15))
-            out.append(pfet(f"xpassp{b}_{i}", f"s{i}_{b}", f"selb{i}", f"m{b}", 0.42, 0.15))
+            out.append(pfet(f"xpassp{b}_{i}", f"s{i}_{b}", f"selb{i}", f"m{b}", 0.84, 0.15))
         out.append(f"cm{b} m{b} vssa 10f")
-        out.append(f"xdrv{b}a m{b} mb{b} vdda vssa cdac_inv")
+        out.append(f"xdrv{b}a m{b} mb{b} vdda vssa cdac_inv_strong")
         out.append(f"xkeep{b} mb{b} m{b} vdda vssa cdac_keeper")
         out.append(f"xdrv{b}b mb{b} md{b} vdda vssa cdac_inv")
     out.append("")
@@ -79,10 +80,10 @@ def main(path):
     out.append("")
 
     out.append("* HIGH-PASS")
-    out.append("* 10 kOhm of R_in units to vcm and 7.2 pF in series: corner 2.2 MHz")
+    out.append("* 6 kOhm of R_in units to vcm and 7.2 pF in series: corner 3.7 MHz")
     for side in "pn":
-        chain = [f"x{side}"] + [f"r{side}{k}" for k in range(1, 10)] + ["vcm"]
-        for k in range(10):
+        chain = [f"x{side}"] + [f"r{side}{k}" for k in range(1, R_DAC_UNITS)] + ["vcm"]
+        for k in range(R_DAC_UNITS):
             out.append(f"xr{side}{k} {chain[k]} {chain[k + 1]} vssa sky130_fd_pr__res_high_po w=1.41 l=3.14")
         out.append(f"xc{side} out{side} x{side} sky130_fd_pr__cap_mim_m3_1 w=59.5 l=59.5")
     out.append(".ends cdac")
@@ -102,18 +103,27 @@ def main(path):
     out.append(".ends cdac_inv")
     out.append("")
 
+    out.append(".subckt cdac_inv_strong a y vdda vssa")
+    out.append(nfet("xmn", "y", "a", "vssa", 1.0, 0.15))
+    out.append(pfet("xmp", "y", "a", "vdda", 2.0, 0.15))
+    out.append(".ends cdac_inv_strong")
+    out.append("")
+
     out.append(".subckt cdac_nand2 a b y vdda vssa")
-    out.append(nfet("xmna", "y", "a", "t", 1.0, 0.15))
-    out.append(nfet("xmnb", "t", "b", "vssa", 1.0, 0.15))
-    out.append(pfet("xmpa", "y", "a", "vdda", 0.84, 0.15))
-    out.append(pfet("xmpb", "y", "b", "vdda", 0.84, 0.15))
+    out.append(nfet("xmna", "y", "a", "t", 2.0, 0.15))
+    out.append(nfet("xmnb", "t", "b", "vssa", 2.0, 0.15))
+    out.append(pfet("xmpa", "y", "a", "vdda", 1.26, 0.15))
+    out.append(pfet("xmpb", "y", "b", "vdda", 1.26, 0.15))
     out.append(".ends cdac_nand2")
     out.append("")
 
     out.append(".subckt cdac_keeper a y vdda vssa")
-    out.append("* long devices, so any selected gate overrides it")
-    out.append(nfet("xmn", "y", "a", "vssa", 0.42, 1))
-    out.append(pfet("xmp", "y", "a", "vdda", 0.42, 1))
+    out.append("* long devices with their gates on the rails limit the current, so a selected gate overrides the")
+    out.append("* keeper at once and the input sees only two small gates")
+    out.append(nfet("xmn", "y", "a", "ns", 0.42, 0.15))
+    out.append(nfet("xmnl", "ns", "vdda", "vssa", 0.42, 3))
+    out.append(pfet("xmp", "y", "a", "ps", 0.42, 0.15))
+    out.append(pfet("xmpl", "ps", "vssa", "vdda", 0.42, 3))
     out.append(".ends cdac_keeper")
 
     with open(path, "w") as handle:

@@ -51,12 +51,12 @@ cqb qb vssa 5f
 
 * DECISION OUTPUTS
 * up and dn follow the latch nodes, so both sit low while the comparator is in reset and one rises
-* once it has decided. Wide NMOS, narrow PMOS: the trip point sits well under the dip that both latch
+* once it has decided. NMOS wider than the PMOS: the trip point sits well under the dip that both latch
 * nodes take before regeneration.
 xupn up on vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xupp up on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xupp up on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xdnn dn op vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches xupn, equal load on both latch nodes
-xdnp dn op vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdnp dn op vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 .ends flash_comparator
 
 .subckt flash vdda vssa clk ib inp inn vcm lad_top lad_bot

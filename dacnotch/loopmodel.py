@@ -259,6 +259,26 @@ def settle(words, notch_frequency=12e6, level_dbfs=10.0, cycles=2000, lead=PERIO
     return registers, analog, continuation
 
 
+def median_phase(words, notch_frequency, level_dbfs, extra, cycles, judged, record, sndr, count=16,
+                 parameters=LoopParameters()):
+    """Blocker phase whose SNDR is the lower median over count phases spread over a turn.
+
+    Each phase runs the model for cycles + judged edges and sndr judges the last record of the judged
+    codes, the samples that the transistor run repeats. Ties go to the lower phase.
+    """
+    if count < 1 or record > judged:
+        raise ValueError("need at least one phase and a record within the judged codes")
+    phases = [2 * math.pi * k / count for k in range(count)]
+    figures = []
+    for phase in phases:
+        tones = [Tone(dbfs_to_codes(level_dbfs), notch_frequency, phase)] + list(extra)
+        y = simulate(tones, cycles + judged, parameters, words)["y"]
+        figures.append(sndr(y[cycles:cycles + judged][-record:]))
+    order = sorted(range(count), key=lambda k: (figures[k], k))
+    chosen = order[(count - 1) // 2]
+    return phases[chosen], figures[chosen], figures
+
+
 def write_settled(directory, words, registers, analog, continuation):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
@@ -290,6 +310,7 @@ def main(argv=None):
     command.add_argument("--tau-ns", type=float, default=70.0)
     command.add_argument("--tone-dbfs", type=float, help="an in-band tone beside the blocker")
     command.add_argument("--tone-hz", type=float, default=375e3)
+    command.add_argument("--phase-rad", type=float, default=0.0, help="blocker phase at the model's t = 0")
     arguments = parser.parse_args(argv)
 
     table = read_table(arguments.table)
@@ -304,7 +325,8 @@ def main(argv=None):
     extra = [] if arguments.tone_dbfs is None else [Tone(dbfs_to_codes(arguments.tone_dbfs), arguments.tone_hz)]
     registers, analog, continuation = settle(words, notch * 1e6, arguments.level_dbfs,
                                              arguments.cycles, arguments.lead_ns * 1e-9,
-                                             parameters, following=arguments.following, extra=extra)
+                                             parameters, phase=arguments.phase_rad,
+                                             following=arguments.following, extra=extra)
     write_settled(arguments.out, words, registers, analog, continuation)
 
     # the model's own figures over the cycles that the transistor run repeats

@@ -113,6 +113,22 @@ Rounding mutations missed by random vectors
    Exact ties are rare in random decisions, so a changed rounding constant went unseen. The RTL bench adds
    a segment with half and quarter coefficients that produces ties.
 
+Poles outside the unit circle unseen by the phase margin
+   The first table was designed with k within ±3 % and delays of 0.1 to 0.3 period. At the fast corner's
+   measured delay (0.045 period) and k 1.05 its 10 to 12 MHz settings have closed-loop poles up to radius
+   1.24 and oscillate at fs/2, while their phase margin still read 43 to 55°. The coefficient script now
+   designs each setting over every corner's box of k (0.92 to 1.05) and both delays (main DAC 0.025 to
+   0.065, cancellation DAC 0.025 to 0.13 period), prints the pole radius and the gain margin at fs/2 and
+   fails on a radius above 0.95 or a margin under 6 dB. The 6 dB margin binds at every setting, at the
+   shortest cancellation delay and the highest k. This table is the first attempt at the phase margin row:
+   45° holds up to 6.5 MHz, with 38.7° at 8 MHz, 29.4° at 10 MHz and 20.3° at 12 MHz (loop equations).
+
+High-pass corner raised with R_DAC
+   R_DAC fell from 10 to 6 units of 1 kΩ, which raises the high-pass corner from 2.2 to 3.7 MHz at tt and
+   gives the best worst-case phase margin at 12 MHz (20.3° against 7.3° with 10 units). The cancel code
+   for a +10 dBFS blocker at 4 MHz stays at 39 of 64; four units would need 52. C_DAC stays 7.2 pF, since
+   it sets the swing at the node between the two.
+
 Co-simulated loop
 -----------------
 
@@ -139,14 +155,41 @@ Preamplifier gain at the outer thresholds
    is now paired with the tap it equals at threshold, each pair on its own 10 µA tail, and both stay
    linear to ±450 mV.
 
-Cancellation path too slow at 1.62 V (open)
-   In the loop run at ss_hot and ss_cold the cancellation DAC's switch lines settle 6.0 to 7.0 ns after
-   the clock edge, against 1.45 ns at tt and 0.71 ns at ff_cold, which is beyond the 0.1 to 0.3 period
-   that the coefficients are designed for. The loop overloads in 21 (ss_hot) and 76 (ss_cold) of the last
-   100 cycles, and at ss_cold the blocker is attenuated by 29.2 dB. Not mended yet: the comparator's
-   preamplifier and latch, the one-hot decode and the pass-gate select with its keeper are the stages to
-   speed up, and the delay range of the coefficient design must then include the measured slow-corner
-   delay.
+Operating point in gmin stepping
+   The loop's operating point fell into gmin stepping and took 50 to 70 s. From a cold guess Newton does
+   not converge unless the bias core, ``qref``, the flash's clock and bias nodes and the nets between them
+   start near their solution together. Each loop run now first runs bias, ``qref`` and the flash alone for
+   12 periods at its own corner and sets the loop's nodes from that state. The operating point then takes
+   about 4.5 s at tt and ss_cold.
+
+Start scaled for the typical corner
+   The integrator's start used a fixed 60 mV step and a held-voltage table 4 to 5 % high, so at the slow
+   corners (dq about 46 mV) the start was off by up to a quarter of w. The same reference run gives the
+   held voltage and dq of the run's corner. ``qref``'s two capacitors take turns, so the held voltage
+   repeats every two periods (0.7 mV apart at tt) and steps at both clock edges; the run therefore uses an
+   even count of periods and stops a quarter period before an edge.
+
+Cancellation path too slow at 1.62 V
+   In the loop run at ss_hot and ss_cold the cancellation DAC's switch lines settled 6.0 to 7.0 ns after
+   the clock edge, against 1.45 ns at tt. The NMOS pass gates of the select pull a line only to one
+   threshold below the supply, so at 1.62 V the line crawled up through the keeper. The select is now
+   complementary transmission gates, decoded by a NAND2 and an inverter from the comparators' decision
+   outputs. In the ``path`` bench the worst clock-to-switch-line delay is 0.95 ns at tt, 1.40 ns at
+   ss_hot, 0.69 ns at ff_cold and 1.56 ns at ss_cold, equal within 0.05 ns in both directions.
+
+Switch lines moved twice a period
+   The candidates change a register delay after the edge, while the one-hot select still held the previous
+   decision until the comparators resolved, so a line carried the new candidate at the old index for about
+   1 ns. That unshaped error cost the tone run its SNDR. Each select now comes from the comparators'
+   return-to-zero decision outputs (``up`` and ``dn``, both low in reset), so every select is off before
+   the candidates change and opens once both neighbouring comparators have decided. The ``path`` bench
+   counts no line that moves more than once in a period at any corner.
+
+Keeper stronger than the select at ss_cold
+   The first keeper (0.42/1 devices) fought the transmission gate, and at ss_cold a line took 0.8 ns to
+   rise after its select opened. Its strong devices are now minimum length with a long series device
+   whose gate is on the rail, which left the keeper weak and loads the line's inverter with two small
+   gates only. The rising delay at ss_cold fell from 1.98 to 1.56 ns.
 
 Tone beside the blocker short of 50 dB (open)
    The 576-cycle tone run at tt gives 48.9 dB SNDR where the loop model on the same stimulus gives
@@ -174,7 +217,7 @@ Stability deck
 
 Real cancellation DAC in the AC deck
    With the real ``cdac`` at the summing nodes the operating point never converged. Its high-pass network
-   (10 kΩ and 7.2 pF of the kit's devices) stands in for it in the stability deck, with an LVT diode for
+   (6 kΩ and 7.2 pF of the kit's devices) stands in for it in the stability deck, with an LVT diode for
    its bias input.
 
 Held voltage without a clock

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it and reported faults they could show. The table keeps each finding
 with its failing case, its severity, the fix taken into the design, and the test or run that covers it.
-A second reading of the plan later gave three more cases (S1 to S3). Where a covering run does not exist
-yet, the item stands in ``signoff/pending`` with the part that will bring it.
+A second reading of the plan later gave three more cases (S1 to S3). The first transistor loop was then
+read and its slow-corner path simulated with short decks, which gave R12 to R21. Where a covering run does
+not exist yet, the item stands in ``signoff/pending`` with the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +33,10 @@ yet, the item stands in ``signoff/pending`` with the part that will bring it.
        0.1 at ff_cold; coefficients designed for one delay are unstable at the other.
      - serious
      - The logic registers all 17 candidate codes already decoded to the DAC switch pattern; one level of
-       transmission-gate selection inside ``cdac``, driven by the one-hot edge of the thermometer code,
-       picks the candidate. The coefficient script designs over a delay range of 0.1 to 0.3 period.
-     - ``loop`` prints the clock-to-switch delay of the cancellation DAC (``cdac_delay_ns``) at every
-       corner; ``overload`` and ``blocker_rejection`` at ff_cold.
+       transmission-gate selection inside ``cdac``, opened by the comparators' decisions, picks the
+       candidate. The coefficient script designs over the delay box of R14.
+     - ``path`` and ``loop`` print the clock-to-switch-line delay of each direction at every corner;
+       ``overload`` and ``blocker_rejection`` at ff_cold.
    * - R3
      - With two numerator taps the 12 MHz setting reaches only 27.6 dB with no phase margin.
      - serious
@@ -116,3 +117,76 @@ yet, the item stands in ``signoff/pending`` with the part that will bring it.
      - Not settled: one ±3 % k window over all corners, split between ``qref`` and the op-amp, checked
        with integrator simulations before layout.
      - Pending with the model bench that measures k at each corner.
+   * - R12
+     - The cancellation DAC's select was NMOS pass gates (0.42/0.15), which pull a switch line only to one
+       threshold below the supply. From the clock pin to a line going high: 1.4 to 1.5 ns at tt, 6.1 ns at
+       ss_hot, and at ss_cold 0.76 V after 7.8 ns.
+     - serious
+     - Complementary transmission gates, each candidate's select from a NAND2 of its two neighbouring
+       comparators' decision outputs and an inverter, so both polarities come from one decode. A weak keeper
+       holds each line between decisions.
+     - ``path`` bench at the four corners: worst delay each direction 0.95/0.94 ns tt, 1.40/1.39 ss_hot,
+       0.69/0.68 ff_cold, 1.56/1.52 ss_cold (schematic); ``overload`` and ``blocker_rejection``.
+   * - R13
+     - ``cdac_delay_ns`` sought a crossing within half a period only and skipped a line that never crossed,
+       so 7.0 ns at ss_cold was a lower bound.
+     - serious
+     - The loop benches search the whole period, check every switch line against its commanded level at the
+       end of the period and fail when one has not reached it.
+     - Unit tests of the crossing search (a crossing at 0.7 of a period, a line that never crosses).
+   * - R14
+     - At the measured delays the 10 to 12 MHz settings of the first table had poles outside the unit circle
+       (radius up to 1.11 at ff_cold), while their phase margin read 43 to 55°.
+     - serious
+     - The coefficient script designs each setting over every corner's box of k (0.92 to 1.05) and both
+       delays (main 0.025 to 0.065, cancellation 0.025 to 0.13 period), fails on a pole radius above 0.95
+       or a gain margin at fs/2 under 6 dB, and chose R_DAC = 6 kΩ (corner 3.7 MHz).
+     - Coefficient script and its tests; the table's worst pole radius is 0.948 and every setting keeps
+       6.0 dB at fs/2. ``phase_margin`` stays pending at 20.3° (12 MHz, attempt 1).
+   * - R15
+     - ``model_agreement`` compared the transistors with a loop model on default parameters.
+     - serious
+     - The tone bench prints that comparison under other names; the row waits for the characterised model.
+     - Pending with the model bench.
+   * - R16
+     - The settled start used a fixed 60 mV step and a held-voltage table 4 to 5 % high, and fell back to tt
+       for an unknown corner.
+     - moderate
+     - A reference run of bias, ``qref`` and the flash at the run's own corner gives the held voltage and
+       dq, which scale the start; an unknown corner fails.
+     - ``loop`` and ``tone`` benches.
+   * - R17
+     - The start-up deck held no ``qref``, ladder or op-amp common-mode loop.
+     - moderate
+     - Not built yet.
+     - Pending: start-up of the ladder current and the output common mode.
+   * - R18
+     - The tone bench's blocker phase gave the loop model's best SNDR of 16 phases.
+     - moderate
+     - The phase is the one of the model's median SNDR over 16 phases; the model's figure at that phase is
+       printed beside the transistors'.
+     - ``tone`` bench.
+   * - R19
+     - About 4.5 s of CPU a loop cycle and 50 to 70 s for the operating point.
+     - moderate
+     - The loop decks set the nodes of bias, ``qref`` and the flash from a short reference run at the same
+       corner, so the operating point converges directly (about 4.5 s against 50 to 70 s), and save only the
+       recorded vectors. A 1 ns step ceiling is not adopted.
+     - CI wall and CPU time recorded in the README.
+   * - R20
+     - The candidates changed about 0.1 ns after the edge while the select still held the previous
+       decision, so a switch line carried the new candidate at the old index for about 1 ns; rising lines
+       were late and falling lines early. The resulting error was the transistors' whole SNDR deficit
+       without the blocker.
+     - serious
+     - Every select is off while the comparators are in reset and opens only when both neighbouring
+       comparators have decided, so a line moves once a period, after the decision, whatever the
+       candidate register's clock-to-output. The register must only settle before the earliest opening,
+       which the ``path`` bench prints (0.44 ns at ff_cold, the deadline for the flow's output constraint).
+     - ``path`` bench: lines that move more than once in a period (0 at every corner) and lines not at
+       their commanded level at the end of a period (0); ``conversion``.
+   * - R21
+     - The node between R_DAC and C_DAC carries the blocker current over ωC_DAC, near the sinks' headroom.
+     - moderate
+     - C_DAC stays 7.2 pF; the high-pass corner moved with R_DAC only.
+     - ``loop`` and ``tone`` print ``hpf_swing_v``.

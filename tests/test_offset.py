@@ -65,51 +65,133 @@ def test_rms_and_worst():
 def test_every_comparator_is_tested_each_round():
     offset_bench = bench()
     tests = offset_bench.schedule()
-    assert len(tests) == offset_bench.WARM_UP + 16 * offset_bench.ROUNDS
+    assert len(tests) == len(offset_bench.WARM_UP) + len(offset_bench.CALIBRATION) + 16 * offset_bench.ROUNDS
+    assert [r for r, _, _ in tests] == [r for r in offset_bench.STAGES for _ in offset_bench.order(r)]
     assert [j for r, j, _ in tests if r == 0] == [j for j, _ in offset_bench.CALIBRATION]
     for round_ in range(1, offset_bench.ROUNDS + 1):
         assert sorted(j for r, j, _ in tests if r == round_) == list(range(1, 17))
         assert min(n for r, _, n in tests if r == round_) == offset_bench.first_edge(round_)
     edges = [n for _, _, n in tests]
     assert edges == list(range(1, len(tests) + 1))
+    assert offset_bench.last_edge() == len(tests) + 16 * offset_bench.EXTRA_ROUNDS
 
 
-def test_rounds_step_one_threshold_at_a_time():
+def test_rounds_repeat_one_sequence():
+    # each comparator follows the one below it, comparator 1 the top one, on the same qref capacitor
     offset_bench = bench()
-    rounds = [[j for r, j, _ in offset_bench.schedule() if r == round_] for round_ in range(1, offset_bench.ROUNDS + 1)]
-    for sequence in rounds:
-        assert all(abs(b - a) == 1 for a, b in zip(sequence, sequence[1:]))
+    tests = offset_bench.schedule()
+    rounds = [[(j, n) for r, j, n in tests if r == round_] for round_ in range(1, offset_bench.ROUNDS + 1)]
+    sequence = [j for j, _ in rounds[0]]
+    assert all(previous == (j - 1 if j > 1 else 16) for previous, j in zip(sequence, sequence[1:]))
+    assert offset_bench.order(offset_bench.ROUNDS + 1) == sequence
     for before, after in zip(rounds, rounds[1:]):
-        assert before[-1] == after[0]
+        assert [j for j, _ in after] == sequence
+        assert all((n_after - n_before) % 2 == 0 for (_, n_before), (_, n_after) in zip(before, after))
+    assert offset_bench.CALIBRATION[-1][0] == sequence[0] - 1
+    assert offset_bench.WARM_UP[-1][0] == sequence[0] - 1
+
+
+def test_recent_edge_keeps_the_parity():
+    offset_bench = bench()
+    assert offset_bench.recent_edge(19, 19) == 17
+    assert offset_bench.recent_edge(20, 19) == 18
+    assert offset_bench.recent_edge(36, 35) == 34
+    assert offset_bench.recent_edge(1, 1) is None
+    assert offset_bench.recent_edge(2, 1) is None
 
 
 def test_each_round_is_planned_before_its_input_changes():
     # a stop lands up to one maximum step late; the input must not have moved by then
     offset_bench = bench()
-    for round_ in range(1, offset_bench.ROUNDS + 1):
+    for round_ in offset_bench.STAGES[1:] + [offset_bench.ROUNDS + 1]:
         n = offset_bench.first_edge(round_)
+        assert n > 1
         assert offset_bench.pause(n) + offset_bench.MAX_STEP < offset_bench.input_change(n)
         assert offset_bench.pause(n) > offset_bench.edge(n - 1) + offset_bench.DECIDED
-    for _, _, n in offset_bench.schedule():
+    assert offset_bench.pause(1) + 100e-12 < offset_bench.input_change(1) < offset_bench.edge(1)
+    for n in range(1, offset_bench.last_edge() + 1):
         assert offset_bench.input_change(n) + 1e-9 < offset_bench.edge(n)
 
 
-def test_calibration_input_sits_beside_the_nominal_taps():
+def test_calibration_sits_on_both_sides_of_one_comparator():
     offset_bench = bench()
-    input_p, input_n = offset_bench.calibration_input()
-    values_p = [float(v) for v in input_p.split()[1::2]]
-    values_n = [float(v) for v in input_n.split()[1::2]]
-    differences = [p - n for p, n in zip(values_p, values_n)][2::2]
-    assert differences == pytest.approx([-0.036, 0.036, -0.024, 0.024], abs=1e-6)
-    assert all(p + n == pytest.approx(1.8) for p, n in zip(values_p, values_n))
+    comparators = {j for j, _ in offset_bench.CALIBRATION}
+    overdrives = [overdrive for _, overdrive in offset_bench.CALIBRATION]
+    assert len(comparators) == 1
+    assert min(overdrives) < -5e-3 and max(overdrives) > 5e-3
 
 
-def test_reference_sign_follows_the_comparator():
+def test_calibration_edges_take_no_part_in_the_trip_points():
+    trips = [0.0005 * (j - 8) for j in range(1, 17)]
+    text = linear_log(trips)
+    calibrated = text.replace("some ngspice chatter", "calibration 0 1 -0.4 -0.45 -0.2 0\ncalibration 0 1 -0.5 -0.45 0.2 1")
+    assert offsets(parse_evaluations(calibrated)) == pytest.approx(offsets(parse_evaluations(text)), abs=1e-12)
+
+
+def test_extra_rounds_cover_every_comparator_once():
     offset_bench = bench()
-    assert offset_bench.taps(16) == ("lad_top", "lad_bot")
-    assert offset_bench.taps(1) == ("lad_bot", "lad_top")
-    assert offset_bench.taps(9) == ("xf.tap_p_1", "xf.tap_n_1")
-    assert offset_bench.taps(8) == ("xf.tap_n_1", "xf.tap_p_1")
+    script = offset_bench.control(1.8)
+    assert script.count(f"if width le {offset_bench.REFINED_BRACKET}") == 16 * offset_bench.EXTRA_ROUNDS
+    assert script.count(f"if nearest le {offset_bench.NEAREST}") == 16 * offset_bench.EXTRA_ROUNDS
+    for round_ in range(offset_bench.ROUNDS + 1, offset_bench.ROUNDS + offset_bench.EXTRA_ROUNDS + 1):
+        for j in range(1, 17):
+            assert script.count(f"if $again{round_}_{j} > 0") == 1
+    assert script.rstrip().endswith('echo "done"')
+
+
+# BENCH CIRCUIT
+def test_both_modes_load_the_decision_outputs():
+    offset_bench = bench()
+    for mode in offset_bench.MODES:
+        deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, mode)
+        instance = next(line for line in deck.splitlines() if line.startswith("xf "))
+        assert len(instance.split()) == 1 + 9 + 64 + 1
+        for j in range(1, 17):
+            assert f"cup{j} up{j} 0 11f" in deck and f"cdn{j} dn{j} 0 11f" in deck
+
+
+def test_dacnotch_mode_keeps_bias_and_qref():
+    offset_bench = bench()
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, "dacnotch")
+    assert "\nxb vdda vssa vref vcm" in deck and "\nxq vdda vssa clk ib_qref vcm lad_top lad_bot qref" in deck
+    assert ".ic v(xq.hold)=0.247" in deck
+    assert "fflash" not in deck and "ftop" not in deck
+
+
+def test_flash_mode_feeds_the_array_from_the_bench():
+    offset_bench = bench()
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.62, 0.188, "flash")
+    assert "\nxb " not in deck and "\nxq " not in deck and "xq." not in deck and ".nodeset" not in deck
+    assert "vhold rv0 0 0.188" in deck
+    assert deck.count("sky130_fd_pr__res_high_po") == offset_bench.REFERENCE_UNITS + offset_bench.LADDER_UNITS
+    for source in ("fflash ib_flash vssa vrref 1", "ftop vdda lad_top vrv 1", "fbottom lad_bot vssa vrv 1"):
+        assert source in deck
+    for resistor in ("rflash ib_flash vssa", "rtop vdda lad_top", "rbottom lad_bot vssa", "rvcm vcm_source vcm"):
+        assert resistor in deck
+
+
+def test_bias_levels_become_nodesets():
+    offset_bench = bench()
+    text = "\n".join(f"level {node} {0.1 * k:.4f}" for k, node in enumerate(offset_bench.BIAS_NODES))
+    levels = offset_bench.bias_levels("chatter\n" + text + "\nmore chatter")
+    line = offset_bench.bias_nodesets(levels)
+    assert line.startswith(".nodeset ")
+    assert "v(xb.xcore.pg)=0.1000" in line and "v(vcm)=1.1000" in line
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, "dacnotch", levels)
+    assert line in deck
+    for node in offset_bench.BIAS_NODES:
+        assert f"let level = v({node})" in offset_bench.bias_deck("header.sp", "cells.sp")
+
+
+def test_missing_or_garbled_bias_level_fails():
+    offset_bench = bench()
+    nodes = offset_bench.BIAS_NODES
+    with pytest.raises(OffsetError, match="lacks xb.xcore.ng"):
+        offset_bench.bias_levels("\n".join(f"level {node} 0.5" for node in nodes if node != "xb.xcore.ng"))
+    with pytest.raises(OffsetError, match="garbled"):
+        offset_bench.bias_levels("\n".join(f"level {node} {'abc' if node == 'vcm' else 0.5}" for node in nodes))
+    with pytest.raises(OffsetError):
+        offset_bench.bias_levels("")
 
 
 # BAD INPUT
@@ -177,6 +259,15 @@ def test_bench_without_environment_fails(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=ROOT,
                          env=environment, capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_bench_with_unknown_mode_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--mode", "opamp"], cwd=ROOT,
+                         env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert not (tmp_path / "offset.sp").exists()
 
 
 def test_bench_with_missing_netlist_fails(tmp_path):
