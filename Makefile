@@ -1,5 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dacnotch.toml
+FLASH_CONFIG := signoff/flash.toml
+CORES := $(shell nproc)
 
 RTL := rtl/resonator.sv
 COSIM := build/rtl/resonator_cosim.vvp
@@ -23,8 +25,14 @@ cells: cells/cdac.py cells/cdac.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the flash configuration runs on one core beside the long transistor loops
 signoff: all
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run -j 1 $(FLASH_CONFIG) > build/flash.signoff.log 2>&1 & flash=$$!; \
+	signoff run -j $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )) $(CONFIG); main=$$?; \
+	wait $$flash; other=$$?; \
+	echo; echo "signoff run $(FLASH_CONFIG):"; cat build/flash.signoff.log; \
+	test $$main -eq 0 && test $$other -eq 0
 
 pending:
 	@echo "open items (signoff/pending):"
