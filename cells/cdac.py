@@ -22,6 +22,11 @@ def pfet(name, d, g, s, width, length, kind="pfet_01v8"):
     return f"{name} {d} {g} {s} vdda sky130_fd_pr__{kind} w={width} l={length} {junctions(width)}"
 
 
+def inverter(name, n_width, p_width):
+    return [f".subckt {name} a y vdda vssa", nfet("xmn", "y", "a", "vssa", n_width, 0.15),
+            pfet("xmp", "y", "a", "vdda", p_width, 0.15), f".ends {name}", ""]
+
+
 def ports():
     names = ["vdda", "vssa", "ib", "vcm"]
     names += [f"up{j}" for j in range(1, 17)] + [f"dn{j}" for j in range(1, 17)]
@@ -97,17 +102,8 @@ def main(path):
     out.append(".ends cdac_segment")
     out.append("")
 
-    out.append(".subckt cdac_inv a y vdda vssa")
-    out.append(nfet("xmn", "y", "a", "vssa", 0.84, 0.15))
-    out.append(pfet("xmp", "y", "a", "vdda", 1.68, 0.15))
-    out.append(".ends cdac_inv")
-    out.append("")
-
-    out.append(".subckt cdac_inv_strong a y vdda vssa")
-    out.append(nfet("xmn", "y", "a", "vssa", 1.0, 0.15))
-    out.append(pfet("xmp", "y", "a", "vdda", 2.0, 0.15))
-    out.append(".ends cdac_inv_strong")
-    out.append("")
+    out += inverter("cdac_inv", 0.84, 1.68)
+    out += inverter("cdac_inv_strong", 1.0, 2.0)
 
     out.append(".subckt cdac_nand2 a b y vdda vssa")
     out.append(nfet("xmna", "y", "a", "t", 2.0, 0.15))
