@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 RTL := rtl/resonator.sv
 COSIM := build/rtl/resonator_cosim.vvp
 
-.PHONY: all rtl cells test unit signoff typical pending clean
+.PHONY: all rtl cells test unit signoff typical pending path clean
 
 all: rtl cells
 
@@ -42,6 +42,12 @@ test: all unit pending signoff
 
 typical: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# recorded run: clock pin to the cancellation DAC's switch lines at every corner
+path: all
+	mkdir -p records
+	{ echo "# written by make path (signoff sim, path bench, schematic)"; \
+	  signoff sim -j $(CORES) $(CONFIG) path --corner tt,ss_hot,ff_cold,ss_cold --out build/path; } > records/path.txt
 
 clean:
 	rm -rf build

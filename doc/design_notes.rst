@@ -191,11 +191,13 @@ Keeper stronger than the select at ss_cold
    whose gate is on the rail, which left the keeper weak and loads the line's inverter with two small
    gates only. The rising delay at ss_cold fell from 1.98 to 1.56 ns.
 
-Tone beside the blocker short of 50 dB (open)
-   The 576-cycle tone run at tt gives 48.9 dB SNDR where the loop model on the same stimulus gives
-   68.1 dB, with 17 of 512 samples at ±8 and a peak integrator swing of 0.34 V a side; blocker attenuation
-   agrees (31.4 dB against 30.8 dB). Not mended yet: the overloads with the tone present are the first
-   thing to trace.
+Tone beside the blocker short of 50 dB
+   The first 576-cycle tone run at tt gave 48.9 dB SNDR where the loop model on the same stimulus gave
+   68.1 dB. Nearly all of the deficit without the blocker came from the select's switch timing (see the
+   notes on the select above). With the transmission-gate select opened by the decisions, the table designed over
+   the measured delays and the blocker phase chosen by the model's median over 16 phases, the tone run in
+   CI gives 52.9 dB against the model's 60.4 dB at that phase (6 of 512 samples at ±8). The remaining
+   7.5 dB are not traced yet.
 
 Offset bench
 ------------
@@ -212,6 +214,23 @@ Search step from an assumed slope
    comparators at ff_cold. The bench measures the slope at the start of each run and finishes each trip
    point by a secant inside its bracket, failing on any bracket wider than 30 mV.
 
+Offset bench run time
+   A sample took about 130 s of CPU. Every clock edge costs about 2 s wherever the input sits, because all
+   sixteen comparators regenerate and reset on it. The bench now runs two fixed rounds and adds edges only
+   where a bracket is open, wide, or has no end near the trip, and it starts the deck from the bias block's
+   own operating point, which removed about 900 gmin-stepping iterations at tt. A sample still takes 80 to
+   145 s, ff_cold the longest because its y slope is only 1.7 to 2 per volt.
+
+Trip point follows the recent input
+   A comparator's trip moves by 0.3 to 1 mV with its previous decision and the recent input, and by up to
+   2 mV on the first edges after the operating point. Every round therefore runs the same sequence, in which
+   each comparator follows the one below it and comparator 1 follows the top one. Two edges that are not
+   evaluated precede the first round, and the calibration edges set only the search step.
+
+Bypass spoils the ff_cold operating point
+   With ``.options bypass=1`` the operating point at ff_cold fell back to gmin stepping and reached a wrong
+   state (``lad_top`` at 1.72 V), so the bench does not use it.
+
 Stability deck
 --------------
 
@@ -224,6 +243,14 @@ Held voltage without a clock
    With the clock stopped, the ``qref`` hold node has no DC level and the regulating loop no operating
    point. The deck drives the hold node from a source set to ib·T/(2·C_q), from the bias current and the
    capacitor measured in the same deck.
+
+Ten operating points in gmin stepping
+   The stability bench spent about 80 % of its time in the operating points before its ac analyses, each in
+   gmin stepping. It now solves a start deck without the flash and ``qref`` and sets every node of the full
+   deck from it, with KLU; tt fell from 150 s to 28 s of CPU, about 20 s of it loading the circuit. At
+   ss_cold the operating points still fall into gmin stepping (110 s, from 187 s). With the clock held low
+   the flash's SR latches settle midway or in a mixed state depending on the solver's path, which moves the
+   slow-corner margins by about 0.15°; not mended yet.
 
 Plots read by number
    ngspice numbers plots across analysis kinds, so the first AC sweep after two operating points is not

@@ -125,7 +125,7 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - Complementary transmission gates, each candidate's select from a NAND2 of its two neighbouring
        comparators' decision outputs and an inverter, so both polarities come from one decode. A weak keeper
        holds each line between decisions.
-     - ``path`` bench at the four corners: worst delay each direction 0.95/0.94 ns tt, 1.40/1.39 ss_hot,
+     - ``path`` bench at the four corners (``make path``): worst delay each direction 0.95/0.94 ns tt, 1.40/1.39 ss_hot,
        0.69/0.68 ff_cold, 1.56/1.52 ss_cold (schematic); ``overload`` and ``blocker_rejection``.
    * - R13
      - ``cdac_delay_ns`` sought a crossing within half a period only and skipped a line that never crossed,
@@ -182,7 +182,7 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - Every select is off while the comparators are in reset and opens only when both neighbouring
        comparators have decided, so a line moves once a period, after the decision, whatever the
        candidate register's clock-to-output. The register must only settle before the earliest opening,
-       which the ``path`` bench prints (0.44 ns at ff_cold, the deadline for the flow's output constraint).
+       which the ``path`` bench prints (0.43 ns at ff_cold, the deadline for the flow's output constraint).
      - ``path`` bench: lines that move more than once in a period (0 at every corner) and lines not at
        their commanded level at the end of a period (0); ``conversion``.
    * - R21

@@ -12,6 +12,7 @@ temperature.
                    ├──◄── dac (16 units, NRZ, driven by q)           │ qref (I·T/C replica)         │
                    │                                                                                ▼
                    └──◄── C_DAC ─┬─ cdac (7 bit, 17-way select) ◄── candidates ◄── resonator (RTL) ◄┘
+                                 │        ▲ select opened by the decisions up/dn of the flash
                                  R_DAC to vcm                                    dout[4:0] ──► out
  vref ──► bias (I = VREF / R_ref, R_ref of the R_in type) ──► DAC units, qref, op-amp
 ```
@@ -19,52 +20,64 @@ temperature.
 ## Results
 
 Every figure below is from a schematic simulation in ngspice on the kit's models (no block is drawn yet) or
-from the loop model, as marked. The transistor loop runs every analog block as transistors, with the
-resonator RTL co-simulated in Icarus through d_cosim; it starts from the settled state of the loop model
-and runs 150 clock cycles with a +10 dBFS blocker on the 12 MHz notch.
+from the loop equations, as marked. The transistor loop runs every analog block as transistors, with the
+resonator RTL co-simulated in Icarus through d_cosim. Each run first simulates bias, `qref` and the flash
+alone for 12 periods at its own corner, which gives the held voltage, dq and the node voltages of the
+operating point; the loop then starts from the settled state of the loop model and runs 150 clock cycles
+with a +10 dBFS blocker on the 12 MHz notch. The figures are from the CI run of `make test` recorded below,
+except the `path` rows, which are from `make path`.
 
-| figure | limit | result | source |
-|---|---|---|---|
-| overload cycles in the last 100 of 150 (tt) | ≤ 1 | 0 | `loop` bench, tt, schematic |
-| blocker attenuation at 12 MHz (tt) | ≥ 30 dB | 31.1 dB (model: 30.8 dB) | `loop` bench, tt, schematic |
-| analog power (tt) | ≤ 14 mW | 5.35 mW | `loop` bench, tt, schematic |
-| quantizer step dq (tt) | 60 mV planned | 57.0 mV | `loop` bench, tt, schematic |
-| peak integrator swing a side (tt) | ±0.5 V target | 0.19 V | `loop` bench, tt, schematic |
-| clock edge to cancellation-DAC switch line (tt) | ≤ 3 ns at ss_hot target | 1.45 ns | `loop` bench, tt, schematic |
-| comparator offset sigma, mean over samples | ≤ 10 mV | 4.6 mV tt (10 samples); 5.3 ss_hot, 6.6 ff_cold, 5.3 ss_cold (3 each) | `offset` bench, schematic |
-| lowest phase margin of any amplifier loop | ≥ 45° | 65.9° tt; 57.6° worst (bias loop, ff_cold) | `stab` deck, four corners, schematic |
-| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 0.9995 to 1.0027 | `startup` deck, four corners, schematic |
-| logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | `rtl` bench, Icarus |
-| notch attenuation, worst corner of the coefficient design | ≥ 30 dB | 30.50 dB at every setting | coefficient design, loop equations (model) |
-| cancellation-loop phase margin, worst corner | ≥ 45° | 67.8° at 4 MHz, 44.8° at 7 MHz, 37.3° at 8 MHz, 11.2° at 12 MHz | coefficient design, loop equations (model) |
-
-At the other corners the same loop run gives (schematic, `loop` bench):
-
-| corner | overload cycles | blocker attenuation | power | dq | swing a side | clock to switch line |
+| figure | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
-| ss_hot | 21 | 31.8 dB | 4.11 mW | 44.6 mV | 0.40 V | 6.0 ns |
-| ff_cold | 0 | 31.4 dB | 7.21 mW | 76.0 mV | 0.26 V | 0.71 ns |
-| ss_cold | 76 | 29.2 dB | 3.66 mW | 45.8 mV | 0.89 V | 7.0 ns |
-
-At 1.62 V the cancellation path takes 6 to 7 ns from the clock edge, past the 0.3 period the coefficients
-allow for, and the loop overloads; both rows stay open for the slow corners.
+| overload cycles in the last 100 of 150 | ≤ 1 | 0 | 0 | 0 | 0 | `loop`, schematic |
+| blocker attenuation at 12 MHz | ≥ 30 dB | 30.97 dB | 30.43 dB | 30.44 dB | 30.25 dB | `loop`, schematic |
+| analog power | ≤ 14 mW at tt | 5.39 mW | 4.10 mW | 7.27 mW | 3.73 mW | `loop`, schematic |
+| quantizer step dq | 60 mV planned at tt | 57.0 mV | 44.6 mV | 76.0 mV | 45.8 mV | `loop`, schematic |
+| peak integrator swing a side | ±0.5 V target | 0.14 V | 0.12 V | 0.21 V | 0.13 V | `loop`, schematic |
+| peak swing a side at the high-pass node | | 0.12 V | 0.10 V | 0.15 V | 0.12 V | `loop`, schematic |
+| clock pin to switch line, rising / falling | ≤ 1.6 ns target | 1.01 / 1.01 ns | 1.38 / 1.38 ns | 0.66 / 0.66 ns | 1.86 / 1.52 ns | `loop`, schematic |
+| clock pin to switch line, rising / falling | ≤ 1.6 ns target | 0.95 / 0.94 ns | 1.40 / 1.39 ns | 0.69 / 0.68 ns | 1.56 / 1.52 ns | `make path`, schematic |
+| earliest select opening (deadline of the candidate register) | | 0.60 ns | 0.90 ns | 0.43 ns | 0.86 ns | `make path`, schematic |
+| switch lines moving twice in a period / left off their level | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `make path`, schematic |
+| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 4.37 mV | 4.57 mV | 4.64 mV | 4.38 mV | `offset`, schematic |
+| the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV after extraction | 4.34 mV | | | | `offset`, schematic; the array is not drawn yet |
+| lowest phase margin of any amplifier loop | ≥ 45° | 66.2° | 69.4° | 57.7° | 66.9° | `stab`, schematic |
+| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 0.9996 | 1.0000 | 1.0024 | 1.0009 | `startup`, schematic |
 
 The 576-cycle `tone` bench (tt, schematic) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
-and judges the last 512 samples:
+and judges the last 512 samples. The SNDR of a 512-sample record moves by some 20 dB with the blocker's
+phase against the tone, so the bench takes the phase at which the loop model gives the lower median of 16
+phases. The loop model runs with k = 1, the delays measured by `path` and the high-pass at its corner value;
+it is not characterised in the same run, so it is compared under its own names and `model_agreement` stays
+open.
 
-| figure | limit | transistors | model, same stimulus |
+| figure | limit | transistors | loop model, same stimulus |
 |---|---|---|---|
-| SNDR in 1 MHz | ≥ 50 dB | 48.9 dB | 68.1 dB |
-| blocker attenuation at 12 MHz | | 31.4 dB | 30.8 dB |
-| model against transistors on attenuation | ≤ 2 dB | 0.55 dB | |
-| samples at ±8 | | 17 of 512 | |
+| SNDR in 1 MHz | ≥ 50 dB | 52.90 dB | 60.43 dB (16 phases: 47.8 to 68.3 dB) |
+| blocker attenuation at 12 MHz | | 30.77 dB | 31.07 dB |
+| samples at ±8 | | 6 of 512 | |
 
-The SNDR row is not met yet. What is not met or not built yet is listed in `signoff/pending`, each row
-with its reason.
+The logic bench has no mismatch and no unknown output after reset (`rtl`, Icarus, 0 / 0).
 
-A transistor loop cycle takes about 4.5 s of CPU, so `loop` takes about 15 minutes a corner and `tone`
-about 45 minutes, against 6 and 20 minutes in the plan; a whole `make test` took 48 minutes on 8 cores,
-with the `tone` run as its longest path.
+The coefficient table (`python3 -m dacnotch.coefficients`, loop equations) is designed over each corner's
+box of k from 0.92 to 1.05, main DAC delay 0.025 to 0.065 and cancellation DAC delay 0.025 to 0.13
+period, and the high-pass at its corner value with R_DAC = 6 kΩ. Every setting holds 30.50 dB, an in-band
+deviation within −0.31 to +0.41 dB, a pole radius of at most 0.948 and 6.0 dB of gain margin at fs/2. The
+phase margin meets 45° up to 6.5 MHz and falls to 38.7° at 8 MHz, 29.4° at 10 MHz and 20.3° at 12 MHz
+(first attempt at that row).
+
+What is not met or not built yet is listed in `signoff/pending`, each row with its reason.
+
+### Run time
+
+A transistor loop cycle takes about 5.5 to 6.6 s of CPU (about 1,450 transistors at about 105 time
+points a cycle; the transmission-gate select added about 300), so `loop` takes 14 to 18 minutes a
+corner and `tone` about 55 minutes. A 1 ns step ceiling saved 15 % but changed 82 of the 150 codes of
+the typical loop run, so it is not used. The whole CI run (`.ci/run`, 8 cores) took 50.0 minutes of wall
+time and 197 CPU-minutes. That is within the 60 minutes of wall time that CI must stay within but over its
+150 CPU-minutes, so a 2-core machine would need about 100 minutes; the plan's 6 minutes a loop run is
+missed too. The five transistor loops take about 120 CPU-minutes and the 40 comparator-offset samples
+(80 to 145 s each, every clock edge of the array costing about 2 s) about 60.
 
 ## Blocks
 
@@ -73,9 +86,9 @@ with the `tone` run as its longest path.
 | `bias` | `cells/bias.spice` | VREF across R_ref by a regulating amplifier, start-up branch, current sinks to every block, buffered vcm = 0.75·VREF |
 | `qref` | `cells/qref.spice` | a copy of the reference current integrated on a MIM unit for one clock period, two rotating capacitors and a hold capacitor, V-to-I into the ladder through 16 ladder units |
 | `opamp` | `cells/opamp.spice` | two-stage Miller, fully differential, NMOS LVT input pair, CMFB for each stage |
-| `flash` | `cells/flash.spice` | 16 double-differential-pair StrongARM comparators with SR latches, resistor ladder centred on vcm, clock buffer |
+| `flash` | `cells/flash.spice` | 16 comparators, each a continuous-time double-pair preamplifier, a StrongARM latch and an SR latch (`q`, `qb`), with return-to-zero decision outputs (`up`, `dn`) for the select; resistor ladder centred on vcm, clock buffer |
 | `dac` | `cells/dac.spice` | 16 PMOS units of I_u = 1.5625 µA, each its own instance, steered by the thermometer code; fixed NMOS sinks |
-| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u, one-hot transmission-gate select of 17 candidates, R_DAC and C_DAC |
+| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
 | `dacnotch` | `cells/dacnotch.spice` | top level: R_in, C_int, wiring, wire loads |
 | `resonator` | `rtl/resonator.sv` | resonator, 17 look-ahead candidates decoded to the DAC's switch pattern, saturating requantizer, `dout` |
 
@@ -100,7 +113,15 @@ Icarus Verilog 13 and `signoff` on the path) the Python packages come from `requ
 
     make typical     # the whole loop with the blocker at the typical corner, printing its figures
     make test        # unit tests, the open items, then signoff on every configuration
+    make path        # clock pin to the cancellation DAC's switch lines at every corner, into records/path.txt
 
-`make test` runs `signoff run signoff/dacnotch.toml`, the project's sign-off. `signoff` is a tool this
-project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+`make test` runs `signoff run signoff/dacnotch.toml` and, beside it on one core, `signoff run
+signoff/flash.toml` (the comparator array alone), the project's sign-off. `signoff` is a tool this project
+needs and does not contain. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test`
+prints.
+
+No row of the specification judges the `path` bench (the flash, the main DAC and the cancellation DAC from
+the clock pin to the switch lines, with random candidates that change one register delay after each edge,
+taken from the kit's Liberty), so the sign-off does not run it. `make path` runs it at every corner and
+writes `records/path.txt`.
