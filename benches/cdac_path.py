@@ -8,9 +8,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dacnotch import measure  # noqa: E402
+from dacnotch import loopbench, measure  # noqa: E402
 
-PERIOD = 15.625e-9
+PERIOD = loopbench.PERIOD
 FIRST_EDGE = 4e-9
 CYCLES = 16
 VCM = 0.9
@@ -128,7 +128,7 @@ def main():
         sys.exit(f"ngspice failed, see {folder / 'path.log'}")
     try:
         figures = path_figures(measure.read_table(folder / "record.txt", saves), vdd, patterns)
-    except measure.MeasureError as error:
+    except (loopbench.BenchError, measure.MeasureError) as error:
         sys.exit(f"path: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -136,7 +136,7 @@ def main():
 
 def path_figures(table, vdd, patterns):
     """Worst delay from the clock pin to a switch line in each direction, the earliest select opening,
-    and the lines that moved more than once in a period or missed their commanded level."""
+    and the lines that moved more than once in a period. A line left off its commanded level fails."""
     time = table["time"]
     edges = measure.rising_edges(time, table["v(clk)"], vdd / 2)[:CYCLES - 1]
     levels = np.column_stack([measure.sample(time, table[f"v(q{j})"], edges + PERIOD - 0.3e-9)
@@ -145,23 +145,13 @@ def path_figures(table, vdd, patterns):
         raise measure.MeasureError("a decision is not a thermometer code")
     selected = measure.thermometer_codes(levels, vdd / 2) + 8
     commanded = patterns[np.arange(edges.size), selected, :]
-    rise, fall, multiple, missed = [], [], 0, 0
-    for bit in range(BITS):
-        line = table[f"v(xc.md{bit})"]
-        delays, directions, counts = measure.switch_moves(time, edges, line, vdd / 2, PERIOD)
-        rise += list(delays[directions > 0])
-        fall += list(delays[directions < 0])
-        multiple += int(np.sum(counts > 1))
-        missed += measure.unreached(time, edges, line, commanded[:, bit], PERIOD - 0.1e-9, 0.1 * vdd, 0.9 * vdd).size
-    if not rise or not fall:
-        raise measure.MeasureError("no switch line moved in both directions")
+    rise, fall, multiple = loopbench.cancellation_timing(table, vdd, edges, commanded, "xc")
     opening = []
     for index in range(CANDIDATES):
         delays, directions, _ = measure.switch_moves(time, edges, table[f"v(xc.sel{index})"], vdd / 2, PERIOD / 2)
         opening += list(delays[directions > 0])
-    return {"path_rise_ns": max(rise) * 1e9, "path_fall_ns": max(fall) * 1e9,
-            "path_rise_min_ns": min(rise) * 1e9, "path_fall_min_ns": min(fall) * 1e9,
-            "select_open_min_ns": min(opening) * 1e9, "multiple_moves": multiple, "unreached_levels": missed}
+    return {"path_rise_ns": rise * 1e9, "path_fall_ns": fall * 1e9,
+            "select_open_min_ns": min(opening) * 1e9, "multiple_moves": multiple}
 
 
 if __name__ == "__main__":

@@ -437,13 +437,13 @@ def commanded_patterns(events, edges, codes):
     return commanded
 
 
-def cancellation_timing(table, vdd, edges, commanded):
+def cancellation_timing(table, vdd, edges, commanded, instance="xdut.xcdac"):
     """Worst clock-to-switch-line delay of each direction over the periods after the edges, and the
     count of lines that cross mid-supply more than once in a period. A line that is not at its
     commanded level at the end of a period fails the run."""
     rise, fall, multiple = [], [], 0
     for bit in range(BITS):
-        line = table[f"v(xdut.xcdac.md{bit})"]
+        line = table[f"v({instance}.md{bit})"]
         delays, directions, counts = measure.switch_moves(table["time"], edges, line, vdd / 2, PERIOD)
         missed = measure.unreached(table["time"], edges, line, commanded[:, bit], PERIOD,
                                    LINE_REACHED * vdd, (1 - LINE_REACHED) * vdd)

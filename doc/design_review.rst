@@ -183,8 +183,8 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
        comparators have decided, so a line moves once a period, after the decision, whatever the
        candidate register's clock-to-output. The register must only settle before the earliest opening,
        which the ``path`` bench prints (0.43 ns at ff_cold, the deadline for the flow's output constraint).
-     - ``path`` bench: lines that move more than once in a period (0 at every corner) and lines not at
-       their commanded level at the end of a period (0); ``conversion``.
+     - ``path`` bench: lines that move more than once in a period (0 at every corner); a line not at its
+       commanded level at the end of a period fails the run; ``conversion``.
    * - R21
      - The node between R_DAC and C_DAC carries the blocker current over ωC_DAC, near the sinks' headroom.
      - moderate

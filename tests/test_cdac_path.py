@@ -62,7 +62,6 @@ def test_known_delays_each_direction():
     assert figures["path_fall_ns"] == pytest.approx(0.8, abs=0.02)
     assert figures["select_open_min_ns"] == pytest.approx(0.6, abs=0.02)
     assert figures["multiple_moves"] == 0
-    assert figures["unreached_levels"] == 0
 
 
 def test_directions_not_swapped():
@@ -76,9 +75,9 @@ def test_line_moving_twice_is_counted():
     assert figures["multiple_moves"] == 1
 
 
-def test_line_left_at_the_wrong_level_is_counted():
-    figures = judge(record(1.0, 1.0, stuck=6))
-    assert figures["unreached_levels"] >= 1
+def test_line_left_at_the_wrong_level_fails():
+    with pytest.raises(path.loopbench.BenchError):
+        judge(record(1.0, 1.0, stuck=6))
 
 
 def test_bubble_fails():

@@ -38,7 +38,7 @@ except the `path` rows, which are from `make path`.
 | clock pin to switch line, rising / falling | ≤ 1.6 ns target | 1.01 / 1.01 ns | 1.38 / 1.38 ns | 0.66 / 0.66 ns | 1.86 / 1.52 ns | `loop`, schematic |
 | clock pin to switch line, rising / falling | ≤ 1.6 ns target | 0.95 / 0.94 ns | 1.40 / 1.39 ns | 0.69 / 0.68 ns | 1.56 / 1.52 ns | `make path`, schematic |
 | earliest select opening (deadline of the candidate register) | | 0.60 ns | 0.90 ns | 0.43 ns | 0.86 ns | `make path`, schematic |
-| switch lines moving twice in a period / left off their level | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `make path`, schematic |
+| switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `make path`, schematic |
 | comparator offset sigma, mean of 10 samples | ≤ 10 mV | 4.37 mV | 4.57 mV | 4.64 mV | 4.38 mV | `offset`, schematic |
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV after extraction | 4.34 mV | | | | `offset`, schematic; the array is not drawn yet |
 | lowest phase margin of any amplifier loop | ≥ 45° | 66.2° | 69.4° | 57.7° | 66.9° | `stab`, schematic |
