@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 RTL := rtl/resonator.sv
 COSIM := build/rtl/resonator_cosim.vvp
 
-.PHONY: all rtl cells test unit signoff typical pending path clean
+.PHONY: all setup rtl cells test unit signoff typical pending path clean
 
 all: rtl cells
 
@@ -22,11 +22,14 @@ cells: cells/cdac.py cells/cdac.spice
 	$(PYTHON) cells/cdac.py build/cells/cdac.spice
 	cmp build/cells/cdac.spice cells/cdac.spice
 
-unit:
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # the flash configuration runs on one core beside the long transistor loops
-signoff: all
+signoff: setup all
 	mkdir -p build
 	signoff run -j 1 $(FLASH_CONFIG) > build/flash.signoff.log 2>&1 & flash=$$!; \
 	signoff run -j $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )) $(CONFIG); main=$$?; \
@@ -40,11 +43,11 @@ pending:
 
 test: all unit pending signoff
 
-typical: all
+typical: setup all
 	signoff sim $(CONFIG) loop --corner tt
 
 # recorded run: clock pin to the cancellation DAC's switch lines at every corner
-path: all
+path: setup all
 	mkdir -p records
 	{ echo "# written by make path (signoff sim, path bench, schematic)"; \
 	  signoff sim -j $(CORES) $(CONFIG) path --corner tt,ss_hot,ff_cold,ss_cold --out build/path; } > records/path.txt

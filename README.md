@@ -108,8 +108,8 @@ missed too. The five transistor loops take about 120 CPU-minutes and the 40 comp
 ## Running it
 
 On a fresh machine (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim on Icarus,
-Icarus Verilog 13 and `signoff` on the path) the Python packages come from `requirements.txt`
-(`python3 -m pip install -r requirements.txt`, which `.ci/run` also does); then:
+Icarus Verilog 13 and `signoff` on the path) each of these commands does its own set-up, the Python packages
+of `requirements.txt` included:
 
     make typical     # the whole loop with the blocker at the typical corner, printing its figures
     make test        # unit tests, the open items, then signoff on every configuration
