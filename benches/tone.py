@@ -29,7 +29,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # BLOCKER PHASE
-    # The SNDR of a 512-sample record moves by some 15 dB with the blocker's phase against the tone, so
+    # The SNDR of a 512-sample record moves by some 20 dB with the blocker's phase against the tone, so
     # the run takes the phase at which the loop model gives its lower median SNDR over 16 phases.
     parameters = loopbench.start_parameters(env["SIGNOFF_CORNER"])
     words = loopmodel.read_table()[round(NOTCH_MHZ, 3)]

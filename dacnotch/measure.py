@@ -220,32 +220,6 @@ def sndr_db(signal, rate, frequency, band):
     return float(10 * np.log10(power / rest))
 
 
-def crossing_delays(time, reference, signal, threshold, edges_after, last=False, window=None):
-    """Delay from each reference edge to a crossing of signal through threshold, either way, before the
-    next edge or within the window: the first crossing, or with last the final one (a line that glitches
-    before it settles)."""
-    time = _finite("time", time)
-    signal = _finite("signal", signal)
-    side = signal > threshold
-    index = np.nonzero(side[:-1] != side[1:])[0]
-    if index.size == 0:
-        raise MeasureError("signal never crosses the threshold")
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    crossings = time[index] + fraction * (time[index + 1] - time[index])
-    edges = np.asarray(reference, dtype=float)
-    edges = edges[edges >= edges_after]
-    delays = []
-    for edge, following in zip(edges, np.append(edges[1:], np.inf)):
-        if window is not None:
-            following = min(following, edge + window)
-        later = crossings[(crossings > edge) & (crossings < following)]
-        if later.size:
-            delays.append((later[-1] if last else later[0]) - edge)
-    if not delays:
-        raise MeasureError("no crossing follows a reference edge")
-    return np.array(delays)
-
-
 def switch_moves(time, edges, signal, threshold, period):
     """Moves of a switch line in the whole period after each edge.
 

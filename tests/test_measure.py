@@ -114,21 +114,6 @@ def test_rising_edges_interpolated():
         measure.rising_edges(time, np.zeros_like(time), 0.9)
 
 
-def test_crossing_delays_first_and_last():
-    time = np.linspace(0, 20e-9, 20001)
-    signal = np.zeros_like(time)
-    signal[(time > 1e-9) & (time < 1.5e-9)] = 1.8
-    signal[time > 3e-9] = 1.8
-    first = measure.crossing_delays(time, [0.0], signal, 0.9, 0.0)
-    last = measure.crossing_delays(time, [0.0], signal, 0.9, 0.0, last=True)
-    assert first[0] == pytest.approx(1e-9, abs=2e-12)
-    assert last[0] == pytest.approx(3e-9, abs=2e-12)
-    windowed = measure.crossing_delays(time, [0.0], signal, 0.9, 0.0, last=True, window=2e-9)
-    assert windowed[0] == pytest.approx(1.5e-9, abs=2e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.crossing_delays(time, [0.0], np.zeros_like(time), 0.9, 0.0)
-
-
 # POWER
 
 def test_average_power_known_value_and_sign():
