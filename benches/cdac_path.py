@@ -98,8 +98,9 @@ def deck(header, netlist, vdd, corner, levels, patterns):
     lines.append("")
 
     lines.append("* START")
-    lines.append(".nodeset " + " ".join(f"v(xf.x{j}.set)={vdd if levels[0] > (j - 8.5) * STEP_VOLTS else 0} "
-                                        f"v(xf.x{j}.rst)={0 if levels[0] > (j - 8.5) * STEP_VOLTS else vdd}"
+    inner = loopbench.comparator_nets(netlist)
+    lines.append(".nodeset " + " ".join(f"v(xf.{inner(j, 'set')})={vdd if levels[0] > (j - 8.5) * STEP_VOLTS else 0} "
+                                        f"v(xf.{inner(j, 'rst')})={0 if levels[0] > (j - 8.5) * STEP_VOLTS else vdd}"
                                         for j in range(1, 17)))
     saves = ["v(clk)"] + [f"v(q{j})" for j in range(1, 17)] + [f"v(xc.md{b})" for b in range(BITS)]
     saves += [f"v(xc.sel{i})" for i in range(CANDIDATES)]

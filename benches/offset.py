@@ -199,11 +199,11 @@ cvcm vcm 0 {VCM_DECOUPLING}
 """
 
 
-def circuit(header, netlist, vdd, hold, mode="dacnotch", levels=None):
+def circuit(header, netlist, vdd, hold, inner, mode="dacnotch", levels=None):
     outputs = " ".join(f"{name}{j}" for name in ("q", "qb", "up", "dn") for j in range(1, 17))
     loads = "\n".join(f"cq{j} q{j} 0 30f\ncqb{j} qb{j} 0 30f\ncup{j} up{j} 0 {DECISION_LOAD}\ncdn{j} dn{j} 0 {DECISION_LOAD}"
                       for j in range(1, 17))
-    conditions = [f"v(xf.x{j}.set)=0 v(xf.x{j}.rst)={vdd}" for j in range(1, 17)]
+    conditions = [f"v(xf.{inner(j, 'set')})=0 v(xf.{inner(j, 'rst')})={vdd}" for j in range(1, 17)]
     start = []
     if mode == "dacnotch":
         conditions = [c.replace("xdut.xqref.", "xq.") for c in loopbench.qref_conditions(vdd, hold)] + conditions
@@ -239,11 +239,11 @@ xf vdda vssa clk ib_flash inp inn vcm lad_top lad_bot {outputs} flash
 """
 
 
-def control(vdd):
+def control(vdd, inner):
     saves = ["v(inp)", "v(inn)", "v(vcm)", "v(lad_top)", "v(lad_bot)"]
     saves += [f"v(xf.tap_p_{m})" for m in range(1, 8)] + [f"v(xf.tap_n_{m})" for m in range(1, 8)]
     for j in range(1, 17):
-        saves += [f"v(xf.x{j}.op)", f"v(xf.x{j}.on)", f"v(q{j})"]
+        saves += [f"v(xf.{inner(j, 'op')})", f"v(xf.{inner(j, 'on')})", f"v(q{j})"]
     lines = ["set num_threads=1", "save " + " ".join(saves),
              f"set last_p = {loopbench.VCM}", f"set last_n = {loopbench.VCM}"]
     for j in range(1, 17):
@@ -260,7 +260,7 @@ def control(vdd):
         if stage > 0 and STAGES[stage - 1] >= 0:
             for test in tests:
                 if test[0] == STAGES[stage - 1]:
-                    lines += evaluation(vdd, *test)
+                    lines += evaluation(vdd, inner, *test)
         if round_ == 2:
             lines += calibration_slope()
             for j in order(1):
@@ -288,16 +288,16 @@ def control(vdd):
     lines += [f"* ROUND {ROUNDS + 1}"] + pause_before(first_edge(ROUNDS + 1))
     for test in tests:
         if test[0] == STAGES[-1]:
-            lines += evaluation(vdd, *test)
+            lines += evaluation(vdd, inner, *test)
     lines += [f"let next_edge = {first_edge(ROUNDS + 1)}"]
     for round_ in range(ROUNDS + 1, ROUNDS + EXTRA_ROUNDS + 1):
         if round_ > ROUNDS + 1:
             for j in range(1, COMPARATORS + 1):
-                lines += [f"if $again{round_ - 1}_{j} > 0"] + evaluation(vdd, round_ - 1, j, f"$again{round_ - 1}_{j}")
+                lines += [f"if $again{round_ - 1}_{j} > 0"] + evaluation(vdd, inner, round_ - 1, j, f"$again{round_ - 1}_{j}")
                 lines += ["end"]
         lines += extra_round(round_)
     for j in range(1, COMPARATORS + 1):
-        lines += [f"if $again{round_}_{j} > 0"] + evaluation(vdd, round_, j, f"$again{round_}_{j}") + ["end"]
+        lines += [f"if $again{round_}_{j} > 0"] + evaluation(vdd, inner, round_, j, f"$again{round_}_{j}") + ["end"]
     lines.append("echo \"done\"")
     return "\n".join(lines)
 
@@ -375,7 +375,7 @@ def extra_round(round_):
     return lines
 
 
-def evaluation(vdd, round_, j, n):
+def evaluation(vdd, inner, round_, j, n):
     """Input, reference, early regeneration y and latched decision of comparator j at edge n, or at the
     edge time held in a control variable."""
     high, low = taps(j)
@@ -383,8 +383,8 @@ def evaluation(vdd, round_, j, n):
     lines = [
         f"let te = {te}",
         f"let window = te + {DECIDED:.6e}",
-        f"let output_mean = (v(xf.x{j}.op) + v(xf.x{j}.on)) / 2",
-        f"let output_difference = v(xf.x{j}.op) - v(xf.x{j}.on)",
+        f"let output_mean = (v(xf.{inner(j, 'op')}) + v(xf.{inner(j, 'on')})) / 2",
+        f"let output_difference = v(xf.{inner(j, 'op')}) - v(xf.{inner(j, 'on')})",
         "let input_difference = v(inp) - v(inn)",
         f"let tap_difference = v({high}) - v({low})",
         "let crossing = -1",
@@ -526,7 +526,9 @@ def main():
         except OffsetError as error:
             sys.exit(f"offset: bias operating point: {error}, see {directory / 'bias.log'}")
     deck = directory / "offset.sp"
-    deck.write_text(circuit(header, netlist, vdd, hold, mode, levels) + ".control\n" + control(vdd) + "\n.endc\n.end\n")
+    inner = loopbench.comparator_nets(netlist)
+    deck.write_text(circuit(header, netlist, vdd, hold, inner, mode, levels) + ".control\n" + control(vdd, inner)
+                    + "\n.endc\n.end\n")
     log = directory / "offset.log"
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
     log.write_text(run.stdout + run.stderr)

@@ -53,8 +53,6 @@ def start_circuit(circuit):
         name = words[0].lower() if words else ""
         if name in DROPPED:
             found.add(name)
-        elif name == ".nodeset" and "v(xflash." in group[0]:
-            continue
         else:
             kept += group
     missing = [name for name in DROPPED if name not in found]
@@ -78,6 +76,11 @@ def start_nodesets(vectors):
     if not any(level.startswith(".nodeset v(xbias.") for level in levels):
         raise loopbench.BenchError("the start point holds no node of the bias")
     return levels
+
+
+def latch_nodesets(inner):
+    return [".nodeset " + " ".join(f"v(xflash.{inner(j, 'set')})={{vdd}} v(xflash.{inner(j, 'rst')})=0"
+                                   for j in range(first, first + 4)) for first in range(1, 17, 4)]
 
 
 def figures(log):
@@ -111,6 +114,8 @@ def main():
     # LOOPS
     # Every ac analysis solves the operating point again, and from a cold start each fell into gmin stepping.
     lines = header(env, "stability of the amplifier loops") + circuit + ["", "* START POINT"] + nodesets
+    lines += ["* latches reset with the clock low; the SR latches start from one state"]
+    lines += latch_nodesets(loopbench.comparator_nets(env["SIGNOFF_NETLIST"]))
     lines += [".options klu"] + control + [".end"]
     log = loopbench.run("\n".join(lines) + "\n", folder, "loops.sp", "loops.log", "loops.log")
     if "gmin stepping" in log:

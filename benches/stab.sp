@@ -82,11 +82,6 @@ xflash vdda vssa clk ib_flash outp outn vcm lad_top lad_bot
 + up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
 + flash
-* latches reset with the clock low; the SR latches start from one state
-.nodeset v(xflash.x1.set)=1.8 v(xflash.x1.rst)=0 v(xflash.x2.set)=1.8 v(xflash.x2.rst)=0 v(xflash.x3.set)=1.8 v(xflash.x3.rst)=0 v(xflash.x4.set)=1.8 v(xflash.x4.rst)=0
-.nodeset v(xflash.x5.set)=1.8 v(xflash.x5.rst)=0 v(xflash.x6.set)=1.8 v(xflash.x6.rst)=0 v(xflash.x7.set)=1.8 v(xflash.x7.rst)=0 v(xflash.x8.set)=1.8 v(xflash.x8.rst)=0
-.nodeset v(xflash.x9.set)=1.8 v(xflash.x9.rst)=0 v(xflash.x10.set)=1.8 v(xflash.x10.rst)=0 v(xflash.x11.set)=1.8 v(xflash.x11.rst)=0 v(xflash.x12.set)=1.8 v(xflash.x12.rst)=0
-.nodeset v(xflash.x13.set)=1.8 v(xflash.x13.rst)=0 v(xflash.x14.set)=1.8 v(xflash.x14.rst)=0 v(xflash.x15.set)=1.8 v(xflash.x15.rst)=0 v(xflash.x16.set)=1.8 v(xflash.x16.rst)=0
 
 * FEEDBACK DACS
 * eight of sixteen thermometer bits high: code 0, eight units into each summing node

@@ -63,14 +63,29 @@ def node_list(prefix, names, width=10):
     return "\n".join(prefix + " ".join(row) for row in rows)
 
 
-def latch_conditions(code, vdd):
-    """Comparator outputs for a decision code, as node voltages of the top level."""
+def comparator_nets(netlist):
+    """Namer of a net inside comparator j of the flash: x1.set in the schematic's hierarchy, x1_set in an
+    extracted array, which is flat."""
+    text = Path(netlist).read_text().lower()
+    if re.search(r"^\.subckt\s+flash_comparator\s", text, re.M):
+        separator = "."
+    elif re.search(r"^\.subckt\s+flash\s", text, re.M) and re.search(r"\bx1_set\b", text):
+        separator = "_"
+    else:
+        raise BenchError(f"{netlist} holds neither the flash's comparators nor its extracted array")
+    return lambda j, net: f"x{j}{separator}{net}"
+
+
+def latch_conditions(code, vdd, inner):
+    """Comparator outputs for a decision code, as node voltages of the top level; inner names a net
+    inside a comparator."""
     ones = code + 8
     lines = []
     for j in range(1, 17):
         high = j <= ones
         lines.append(f"v(q{j})={vdd if high else 0} v(xdut.qb{j})={0 if high else vdd} "
-                     f"v(xdut.xflash.x{j}.set)={vdd if high else 0} v(xdut.xflash.x{j}.rst)={0 if high else vdd}")
+                     f"v(xdut.xflash.{inner(j, 'set')})={vdd if high else 0} "
+                     f"v(xdut.xflash.{inner(j, 'rst')})={0 if high else vdd}")
     return lines
 
 
@@ -283,7 +298,7 @@ def deck(env, root, cycles, tones, start, saves, title, references, events=()):
         f"v(xdut.xcdac.xp)={VCM + start['i_r_codes'] * UNIT_CURRENT * R_DAC:.6f}",
         f"v(xdut.xcdac.xn)={VCM - start['i_r_codes'] * UNIT_CURRENT * R_DAC:.6f}",
     ]
-    conditions += latch_conditions(int(start["y_last"]), vdd)
+    conditions += latch_conditions(int(start["y_last"]), vdd, comparator_nets(env["SIGNOFF_NETLIST"]))
     conditions += select_conditions(start["pattern"], vdd)
     conditions += qref_conditions(vdd, references["hold"])
     for condition in conditions:
@@ -473,7 +488,9 @@ def main_figures(table, vdd, edges, codes, judged, folder):
     commanded = commanded_patterns(events, edges[-judged:], codes[-judged:])
     rise, fall, multiple = cancellation_timing(table, vdd, edges[-judged:], commanded)
     span = np.mean(table["v(xdut.lad_top)"][window] - table["v(xdut.lad_bot)"][window])
+    # the sinks below and the unit sources above the node set its headroom, so both extremes are printed
     return {"swing_peak_v": swing, "swing_diff_v": differential, "hpf_swing_v": high_pass_swing,
+            "hpf_low_v": np.min(high_pass), "hpf_high_v": np.max(high_pass),
             "power_mw": power * 1e3, "dq_mv": span / LADDER_STEPS * 1e3,
             "cdac_rise_ns": rise * 1e9, "cdac_fall_ns": fall * 1e9, "cdac_delay_ns": max(rise, fall) * 1e9,
             "cdac_multiple_moves": multiple}

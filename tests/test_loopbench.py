@@ -253,3 +253,24 @@ def test_selected_pattern_garbled_or_missing(tmp_path):
         loopbench.selected_pattern(path, 2, 5)
     with pytest.raises(loopbench.BenchError):
         loopbench.selected_pattern(tmp_path / "absent.state", 2, 5)
+
+
+def test_comparator_nets_follow_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt flash_comparator vdda vssa ck\n.ends\n.subckt flash vdda vssa\n"
+                         "x1 vdda vssa ck flash_comparator\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt flash vdda vssa\nxm1 x1_set x1_rst vssa vssa sky130_fd_pr__nfet_01v8\n.ends\n")
+    assert loopbench.comparator_nets(schematic)(3, "set") == "x3.set"
+    assert loopbench.comparator_nets(extracted)(12, "rst") == "x12_rst"
+    assert loopbench.latch_conditions(-8, 1.8, loopbench.comparator_nets(extracted))[0].endswith(
+        "v(xdut.xflash.x1_set)=0 v(xdut.xflash.x1_rst)=1.8")
+
+
+def test_comparator_nets_fail_without_the_flash(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt dac vdda vssa\n.ends\n")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.comparator_nets(garbled)
+    with pytest.raises(FileNotFoundError):
+        loopbench.comparator_nets(tmp_path / "missing.spice")

@@ -11,6 +11,10 @@ from dacnotch.offset import OffsetError, offsets, parse_evaluations, rms, trip_p
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def hierarchical(j, net):
+    return f"x{j}.{net}"
+
+
 def bench():
     spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
     module = importlib.util.module_from_spec(spec)
@@ -130,7 +134,7 @@ def test_calibration_edges_take_no_part_in_the_trip_points():
 
 def test_extra_rounds_cover_every_comparator_once():
     offset_bench = bench()
-    script = offset_bench.control(1.8)
+    script = offset_bench.control(1.8, hierarchical)
     assert script.count(f"if width le {offset_bench.REFINED_BRACKET}") == 16 * offset_bench.EXTRA_ROUNDS
     assert script.count(f"if nearest le {offset_bench.NEAREST}") == 16 * offset_bench.EXTRA_ROUNDS
     for round_ in range(offset_bench.ROUNDS + 1, offset_bench.ROUNDS + offset_bench.EXTRA_ROUNDS + 1):
@@ -143,7 +147,7 @@ def test_extra_rounds_cover_every_comparator_once():
 def test_both_modes_load_the_decision_outputs():
     offset_bench = bench()
     for mode in offset_bench.MODES:
-        deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, mode)
+        deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, hierarchical, mode)
         instance = next(line for line in deck.splitlines() if line.startswith("xf "))
         assert len(instance.split()) == 1 + 9 + 64 + 1
         for j in range(1, 17):
@@ -152,7 +156,7 @@ def test_both_modes_load_the_decision_outputs():
 
 def test_dacnotch_mode_keeps_bias_and_qref():
     offset_bench = bench()
-    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, "dacnotch")
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, hierarchical, "dacnotch")
     assert "\nxb vdda vssa vref vcm" in deck and "\nxq vdda vssa clk ib_qref vcm lad_top lad_bot qref" in deck
     assert ".ic v(xq.hold)=0.247" in deck
     assert "fflash" not in deck and "ftop" not in deck
@@ -160,7 +164,7 @@ def test_dacnotch_mode_keeps_bias_and_qref():
 
 def test_flash_mode_feeds_the_array_from_the_bench():
     offset_bench = bench()
-    deck = offset_bench.circuit("header.sp", "cells.sp", 1.62, 0.188, "flash")
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.62, 0.188, hierarchical, "flash")
     assert "\nxb " not in deck and "\nxq " not in deck and "xq." not in deck and ".nodeset" not in deck
     assert "vhold rv0 0 0.188" in deck
     assert deck.count("sky130_fd_pr__res_high_po") == offset_bench.REFERENCE_UNITS + offset_bench.LADDER_UNITS
@@ -177,7 +181,7 @@ def test_bias_levels_become_nodesets():
     line = offset_bench.bias_nodesets(levels)
     assert line.startswith(".nodeset ")
     assert "v(xb.xcore.pg)=0.1000" in line and "v(vcm)=1.1000" in line
-    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, "dacnotch", levels)
+    deck = offset_bench.circuit("header.sp", "cells.sp", 1.8, 0.247, hierarchical, "dacnotch", levels)
     assert line in deck
     for node in offset_bench.BIAS_NODES:
         assert f"let level = v({node})" in offset_bench.bias_deck("header.sp", "cells.sp")
