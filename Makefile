@@ -5,10 +5,11 @@ CORES := $(shell nproc)
 
 RTL := rtl/resonator.sv
 COSIM := build/rtl/resonator_cosim.vvp
+LAYOUT := build/gds/flash.gds
 
-.PHONY: all setup rtl cells test unit signoff typical pending path clean
+.PHONY: all setup rtl cells layout plot test unit signoff typical pending path dac kfactor clean
 
-all: rtl cells
+all: rtl cells layout
 
 rtl: $(COSIM)
 
@@ -21,6 +22,17 @@ cells: cells/cdac.py cells/cdac.spice
 	mkdir -p build/cells
 	$(PYTHON) cells/cdac.py build/cells/cdac.spice
 	cmp build/cells/cdac.spice cells/cdac.spice
+
+# the klayout module comes with the PDK's Python
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/flash.py
+	mkdir -p build/gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/flash.py $@
+
+# the committed picture of the array
+plot: $(LAYOUT)
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd png=doc/flash_layout.png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,8 +61,19 @@ typical: setup all
 # recorded run: clock pin to the cancellation DAC's switch lines at every corner
 path: setup all
 	mkdir -p records
-	{ echo "# written by make path (signoff sim, path bench, schematic)"; \
+	{ echo "# written by make path (signoff sim, path bench, flash extracted, other blocks schematic)"; \
 	  signoff sim -j $(CORES) $(CONFIG) path --corner tt,ss_hot,ff_cold,ss_cold --out build/path; } > records/path.txt
+
+# recorded runs: unit mismatch of both DACs (seed 1) and the loop coefficient k at every corner
+dac: setup all
+	mkdir -p records
+	{ echo "# written by make dac (signoff sim, dac bench, schematic, device mismatch of seed 1)"; \
+	  signoff sim -j $(CORES) $(CONFIG) dac --corner tt,ss_hot,ff_cold,ss_cold --out build/dac; } > records/dac.txt
+
+kfactor: setup all
+	mkdir -p records
+	{ echo "# written by make kfactor (signoff sim, kfactor bench, flash extracted, other blocks schematic)"; \
+	  signoff sim -j $(CORES) $(CONFIG) kfactor --corner tt,ss_hot,ff_cold,ss_cold --out build/kfactor; } > records/k.txt
 
 clean:
 	rm -rf build

@@ -79,8 +79,16 @@ def start_nodesets(vectors):
 
 
 def latch_nodesets(inner):
-    return [".nodeset " + " ".join(f"v(xflash.{inner(j, 'set')})={{vdd}} v(xflash.{inner(j, 'rst')})=0"
-                                   for j in range(first, first + 4)) for first in range(1, 17, 4)]
+    """The comparators in reset: latch and pair drains at the supply, the preamplifier loads one 10 uA
+    drop below it, the decision outputs low and the SR latches set."""
+    levels = []
+    for j in range(1, 17):
+        high = ["on", "op", "xp", "xn", "set"]
+        fields = [f"v(xflash.{inner(j, net)})={{vdd}}" for net in high]
+        fields += [f"v(xflash.{inner(j, net)})={{vdd - 0.21}}" for net in ("pa", "pb")]
+        fields += [f"v(xflash.{inner(j, 'rst')})=0", f"v(up{j})=0", f"v(dn{j})=0"]
+        levels.append(".nodeset " + " ".join(fields))
+    return levels
 
 
 def figures(log):
@@ -114,7 +122,8 @@ def main():
     # LOOPS
     # Every ac analysis solves the operating point again, and from a cold start each fell into gmin stepping.
     lines = header(env, "stability of the amplifier loops") + circuit + ["", "* START POINT"] + nodesets
-    lines += ["* latches reset with the clock low; the SR latches start from one state"]
+    # Without the comparators' reset levels the extracted array took every operating point into gmin
+    # stepping (246 s against 75 s of CPU at tt).
     lines += latch_nodesets(loopbench.comparator_nets(env["SIGNOFF_NETLIST"]))
     lines += [".options klu"] + control + [".end"]
     log = loopbench.run("\n".join(lines) + "\n", folder, "loops.sp", "loops.log", "loops.log")

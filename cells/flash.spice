@@ -46,8 +46,6 @@ xqp q rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 xqn q rst vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xqbp qb set vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xqbn qb set vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-cq q vssa 5f $ output wire
-cqb qb vssa 5f
 
 * DECISION OUTPUTS
 * up and dn follow the latch nodes, so both sit low while the comparator is in reset and one rises
@@ -74,7 +72,6 @@ xc3p c3 c2 vdda vdda sky130_fd_pr__pfet_01v8 w=13 l=0.15 as=3.77 ad=3.77 ps=26.5
 xc3n c3 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
 xc4p ck c3 vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58
 xc4n ck c3 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
-cck ck vssa 20f $ clock tree wire
 
 * PREAMPLIFIER BIAS
 xib ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 25 uA from bias at 1 uA/um
@@ -118,24 +115,6 @@ xdn5 tap_n_5 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdn6 tap_n_6 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdn7 tap_n_7 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdn8 lad_bot vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-cwp1 tap_p_1 vssa 10f $ tap wire
-cwp2 tap_p_2 vssa 10f
-cwp3 tap_p_3 vssa 10f
-cwp4 tap_p_4 vssa 10f
-cwp5 tap_p_5 vssa 10f
-cwp6 tap_p_6 vssa 10f
-cwp7 tap_p_7 vssa 10f
-cwp8 lad_top vssa 10f
-cwn1 tap_n_1 vssa 10f
-cwn2 tap_n_2 vssa 10f
-cwn3 tap_n_3 vssa 10f
-cwn4 tap_n_4 vssa 10f
-cwn5 tap_n_5 vssa 10f
-cwn6 tap_n_6 vssa 10f
-cwn7 tap_n_7 vssa 10f
-cwn8 lad_bot vssa 10f
-cwi inp vssa 20f $ input wire along the array
-cwn inn vssa 20f
 
 * COMPARATORS
 x1 vdda vssa ck nb inp inn lad_bot lad_top q1 qb1 up1 dn1 flash_comparator

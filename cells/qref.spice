@@ -26,9 +26,10 @@ xmsta capa ph src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 xmstb capb phb src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * INTEGRATING CAPACITORS
-* 0.406 pF, one unit of C_int, so dq follows T/(R*C) and k stays a ratio
-xca capa vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xcb capb vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* half of C_int, so dq follows T/(R*C) and k stays a ratio; 3.1 % more area than a C_int unit
+* centres k on 1 against the integrator's charge loss and the V-to-I error
+xca capa vssa sky130_fd_pr__cap_mim_m3_1 w=14.32 l=14.32
+xcb capb vssa sky130_fd_pr__cap_mim_m3_1 w=14.32 l=14.32
 xmrsa capa rsa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmrsb capb rsb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtga capa hold sha shab vdda vssa qref_tg

@@ -20,7 +20,7 @@ UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
 # settled qref hold by corner in the loop's starting phase, from 30 periods of bias, qref and the flash
 # alone; the loop's own reference run starts from it and measures the held voltage again
-HOLD_VOLTS = {"tt": 0.2368, "ss_hot": 0.1802, "ff_cold": 0.3167, "ss_cold": 0.1878}
+HOLD_VOLTS = {"tt": 0.2296, "ss_hot": 0.1747, "ff_cold": 0.3070, "ss_cold": 0.1821}
 BITS = 11
 LADDER_STEPS = 7.5  # lad_top - lad_bot over dq
 REFERENCE_PERIODS = 12
@@ -217,13 +217,14 @@ def settle_references(env, folder):
 
 def reference_nodesets(nodes, fixed):
     """The loop's nodesets from the reference run: every node of bias, qref and the flash outside its
-    comparators, and the nets between them, less those the loop fixes by .ic."""
+    comparators (x1.op in the schematic, x1_op extracted), and the nets between them, less those the loop
+    fixes by .ic."""
     top = {"vcm", "lad_top", "lad_bot", "ib_qref", "ib_flash"}
     levels = []
     for name, value in sorted(nodes.items()):
         if name in top:
             pass
-        elif not re.match(r"(xbias|xqref|xflash)\.", name) or re.match(r"xflash\.x\d+\.", name):
+        elif not re.match(r"(xbias|xqref|xflash)\.", name) or re.match(r"xflash\.x\d+[._]", name):
             continue
         node = f"xdut.{name}"
         if node not in fixed:

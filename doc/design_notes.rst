@@ -255,3 +255,59 @@ Ten operating points in gmin stepping
 Plots read by number
    ngspice numbers plots across analysis kinds, so the first AC sweep after two operating points is not
    ``ac1`` and every loop figure went missing. The deck keeps the name of each plot as it is made.
+
+Layout
+------
+
+The latch pair's shared drains unbalanced the StrongARM
+   The first extracted array had an offset sigma of 38.8 mV, with every comparator near +38 mV. The latch
+   pair was drawn as A B B A on one diffusion, so the outer strips gave ``xp`` twice the drain junction of
+   ``xn`` (2.32 against 1.16 µm², 16.4 against 8.6 µm of perimeter) and 1.4 fF more wire. The pair is now
+   A A B B B B A A with every drain between two fingers, so both drains are equal. The offset fell to
+   7.7 mV, with a systematic +6.3 mV.
+
+The latch's two sides carried unequal wiring
+   The cross-coupled nets reach their gates over met2 tracks of different lengths, and ``op`` carried about
+   0.7 fF more than ``on``. The StrongARM turns this into about 20 mV per fF at tt. The shorter tracks of
+   ``on`` and ``xn`` now run on as far as their partners' do, and ``pb`` runs further along its column.
+   With 0.2 fF left on each pair, the mean offset of the sixteen comparators is within ±2.2 mV in every
+   sample. The sigma is 5.59 mV, mean of 10 tt samples on the extracted array, against 4.34 mV on the
+   schematic.
+
+NMOS row out of reach of the substrate ties
+   Magic's LU.2 found the right end of the NMOS row 15.2 µm from the nearest p-tap. A second tie now runs
+   under the third channel of the column, joined to its vssa track.
+
+Loop coefficient and DACs
+-------------------------
+
+k under its window at ss_hot
+   The ``kfactor`` bench steps the main DAC by one unit for one period with the op-amp, R_in, C_int, the
+   cancellation DAC's high-pass and the flash's inputs in place, and divides the integrator's change over
+   the next two sampling edges by dq from the ladder. With C_q equal to one C_int unit, k was 0.986 at tt,
+   0.951 at ss_hot, 0.998 at ff_cold and 0.986 at ss_cold (schematic). The capacitor term 2·C_q/C_int
+   is fixed at every corner, so k is a capacitor ratio, but two other terms move with the corner:
+
+   - The integrator keeps 92.6 % (ss_hot) to 94.7 % (ff_cold) of the unit's charge by the second edge.
+     While the op-amp slews, the summing node sits off virtual ground. The charge that leaves through R_in
+     is lost, and the charge in the high-pass returns over the next periods.
+   - The V-to-I amplifier of ``qref`` holds vi 3.5 % under the held voltage at tt and 4 % at ff_cold, but
+     within 0.6 % at ss_hot.
+
+   C_q is now 3.1 % larger than a C_int unit (14.32 µm square), which centres the spread on 1: k is
+   1.013, 0.971, 1.026 and 1.015 (``make kfactor``, flash extracted). That meets the ±3 % window with
+   0.1 % to spare at ss_hot. A V-to-I amplifier without its corner-dependent error would leave k within
+   about ±1.1 %; it is not built.
+
+Main DAC unit mismatch above its target
+   With seed 1 the sixteen main DAC units have a sigma of 0.31 to 0.44 % of the mean unit, against a 0.2 %
+   target. The target was sized with the threshold constant of ``pfet_01v8`` (5.86 mV·µm), but the unit
+   source is ``pfet_01v8_lvt`` (10.89 mV·µm in the kit), so 0.2 % needs about 2.5 times the area a unit.
+   The end-point INL is 0.010 to 0.013 LSB (``make dac``, schematic). The model rows will judge what this
+   does to the SNDR; not mended yet.
+
+Cancellation DAC's one-unit segment runs strong
+   Without mismatch the 1 I_u segment (4/3 µm) carries 4.5 % (ss_hot) to 11 % (ss_cold) more than a
+   sixteenth of a 16 I_u segment (64/3 µm), which gives 0.05 to 0.13 LSB of end-point INL at the carries.
+   With seed 1 the INL is 0.25 to 0.38 LSB and the DNL 0.23 to 0.37 LSB, in main-DAC steps; the 16-unit
+   segments match to 0.30 to 0.40 % (``make dac``, schematic). Not mended yet.

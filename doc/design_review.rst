@@ -114,9 +114,10 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - ``qref`` may move k by ±5 % and the op-amp's finite bandwidth by about 8 % more at ss_hot, while
        the feasibility analysis assumed ±3 %.
      - serious
-     - Not settled: one ±3 % k window over all corners, split between ``qref`` and the op-amp, checked
-       with integrator simulations before layout.
-     - Pending with the model bench that measures k at each corner.
+     - k measured with the op-amp in place was 0.951 at ss_hot with C_q equal to one C_int unit. C_q is
+       now 3.1 % larger, which centres the corner spread on 1: k is 1.013 (tt), 0.971 (ss_hot), 1.026
+       (ff_cold) and 1.015 (ss_cold), within ±3 % with 0.1 % to spare at ss_hot.
+     - ``kfactor`` bench at the four corners (``make kfactor``, records/k.txt, flash extracted).
    * - R12
      - The cancellation DAC's select was NMOS pass gates (0.42/0.15), which pull a switch line only to one
        threshold below the supply. From the clock pin to a line going high: 1.4 to 1.5 ns at tt, 6.1 ns at

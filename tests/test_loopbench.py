@@ -184,8 +184,8 @@ def test_unknown_corner_fails():
 
 
 def test_reference_nodesets_leave_comparators_and_fixed_nodes():
-    nodes = {"xbias.xcore.pg": 0.62, "xflash.x3.on": 1.8, "xflash.nb": 0.78, "xqref.hold": 0.23,
-             "vcm": 0.9, "ib_dac": 1.0, "clk": 0.0}
+    nodes = {"xbias.xcore.pg": 0.62, "xflash.x3.on": 1.8, "xflash.x12_op": 0.1, "xflash.nb": 0.78,
+             "xqref.hold": 0.23, "vcm": 0.9, "ib_dac": 1.0, "clk": 0.0}
     levels = loopbench.reference_nodesets(nodes, {"xdut.xqref.hold"})
     assert levels == ["v(xdut.vcm)=0.9", "v(xdut.xbias.xcore.pg)=0.62", "v(xdut.xflash.nb)=0.78"]
 

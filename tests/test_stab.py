@@ -47,3 +47,11 @@ def test_start_circuit_drops_qref_and_flash():
 def test_start_circuit_missing_instance_fails():
     with pytest.raises(loopbench.BenchError):
         stab.start_circuit(["xbias a b bias_core", "xopamp c d opamp_core"])
+
+
+def test_latch_nodesets_reach_every_comparator_by_its_own_names():
+    levels = stab.latch_nodesets(lambda j, net: f"x{j}_{net}")
+    assert len(levels) == 16
+    assert "v(xflash.x16_set)={vdd}" in levels[15] and "v(xflash.x16_rst)=0" in levels[15]
+    assert "v(xflash.x3_pa)={vdd - 0.21}" in levels[2] and "v(up3)=0" in levels[2]
+    assert not any("x1_" in level for level in levels[1:])
