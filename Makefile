@@ -1,13 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/dacnotch.toml
 FLASH_CONFIG := signoff/flash.toml
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_lowrc,ff_highrc,ff_lowrc
 CORES := $(shell nproc)
 
 RTL := rtl/resonator.sv
 COSIM := build/rtl/resonator_cosim.vvp
 LAYOUT := build/gds/flash.gds
 
-.PHONY: all setup rtl cells layout plot test unit signoff typical pending path dac kfactor clean
+.PHONY: all setup rtl cells layout plot test unit signoff typical pending path dac kfactor crossed lowrc tone-ss-cold clean
 
 all: rtl cells layout
 
@@ -74,6 +76,24 @@ kfactor: setup all
 	mkdir -p records
 	{ echo "# written by make kfactor (signoff sim, kfactor bench, flash extracted, other blocks schematic)"; \
 	  signoff sim -j $(CORES) $(CONFIG) kfactor --corner tt,ss_hot,ff_cold,ss_cold --out build/kfactor; } > records/k.txt
+
+# recorded runs outside CI at the crossed corners and the two long runs; failures stay in the record
+crossed: setup all
+	mkdir -p records
+	{ echo "# written by make crossed (signoff sim, benches/crossed.toml, schematic)"; \
+	  signoff sim -j $(CORES) --schematic $(CROSSED) startup stab path_crossed --corner $(CROSSED_CORNERS) --out build/crossed; \
+	  signoff sim -j $(CORES) --schematic --samples 2 $(CROSSED) offset --corner $(CROSSED_CORNERS) --out build/crossed_offset; } \
+	  > records/crossed.txt
+
+lowrc: setup all
+	mkdir -p records
+	{ echo "# written by make lowrc (signoff sim, loop at ff_lowrc: ff, -40 C, 1.62 V, low R and C, schematic)"; \
+	  signoff sim -j 1 --schematic $(CROSSED) loop_crossed --corner ff_lowrc --out build/lowrc; } > records/loop_ff_lowrc.txt
+
+tone-ss-cold: setup all
+	mkdir -p records
+	{ echo "# written by make tone-ss-cold (signoff sim, tone bench, ss_cold, schematic)"; \
+	  signoff sim -j 1 --schematic $(CONFIG) tone --corner ss_cold --out build/tone_ss_cold; } > records/tone_ss_cold.txt
 
 clean:
 	rm -rf build

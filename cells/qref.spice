@@ -26,10 +26,10 @@ xmsta capa ph src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 xmstb capb phb src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * INTEGRATING CAPACITORS
-* half of C_int, so dq follows T/(R*C) and k stays a ratio; 3.1 % more area than a C_int unit
-* centres k on 1 against the integrator's charge loss and the V-to-I error
-xca capa vssa sky130_fd_pr__cap_mim_m3_1 w=14.32 l=14.32
-xcb capb vssa sky130_fd_pr__cap_mim_m3_1 w=14.32 l=14.32
+* half of C_int, so dq follows T/(R*C) and k stays a ratio; 4.0 % more area than a C_int unit
+* centres k on 1 against the integrator's charge loss
+xca capa vssa sky130_fd_pr__cap_mim_m3_1 w=14.38 l=14.38
+xcb capb vssa sky130_fd_pr__cap_mim_m3_1 w=14.38 l=14.38
 xmrsa capa rsa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmrsb capb rsb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtga capa hold sha shab vdda vssa qref_tg
@@ -41,10 +41,11 @@ xch1 hold vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xch2 hold vssa sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * VOLTAGE TO CURRENT
-* PMOS pair because hold sits near 0.24 V
+* PMOS pair because hold sits near 0.24 V; standard threshold, so its source sits high enough to keep
+* both pair devices saturated above the follower's gate at ff, 105 C and 1.62 V
 xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.6 pd=32.6
-xm1 d1 hold tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
-xm2 gate feedback tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xm1 d1 hold tail vdda sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xm2 gate feedback tail vdda sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xm3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm4 gate d1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * dominant pole of the regulating loop

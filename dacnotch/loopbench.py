@@ -20,7 +20,7 @@ UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
 # settled qref hold by corner in the loop's starting phase, from 30 periods of bias, qref and the flash
 # alone; the loop's own reference run starts from it and measures the held voltage again
-HOLD_VOLTS = {"tt": 0.2296, "ss_hot": 0.1747, "ff_cold": 0.3070, "ss_cold": 0.1821}
+HOLD_VOLTS = {"tt": 0.2277, "ss_hot": 0.1733, "ff_cold": 0.3045, "ss_cold": 0.1806}
 BITS = 11
 LADDER_STEPS = 7.5  # lad_top - lad_bot over dq
 REFERENCE_PERIODS = 12

@@ -294,10 +294,10 @@ k under its window at ss_hot
    - The V-to-I amplifier of ``qref`` holds vi 3.5 % under the held voltage at tt and 4 % at ff_cold, but
      within 0.6 % at ss_hot.
 
-   C_q is now 3.1 % larger than a C_int unit (14.32 µm square), which centres the spread on 1: k is
-   1.013, 0.971, 1.026 and 1.015 (``make kfactor``, flash extracted). That meets the ±3 % window with
-   0.1 % to spare at ss_hot. A V-to-I amplifier without its corner-dependent error would leave k within
-   about ±1.1 %; it is not built.
+   The V-to-I error came from the pair's headroom (see the crossed corners below). With a standard-threshold
+   input pair, vi is within 1.6 % of the held voltage at every corner, and C_q is 4.0 % larger than a C_int
+   unit (14.38 µm square), which centres the remaining spread on 1: k is 0.992 (tt), 0.980 (ss_hot), 1.003
+   (ff_cold) and 1.020 (ss_cold), within ±2.1 % (``make kfactor``, flash extracted).
 
 Main DAC unit mismatch above its target
    With seed 1 the sixteen main DAC units have a sigma of 0.31 to 0.44 % of the mean unit, against a 0.2 %
@@ -311,3 +311,55 @@ Cancellation DAC's one-unit segment runs strong
    sixteenth of a 16 I_u segment (64/3 µm), which gives 0.05 to 0.13 LSB of end-point INL at the carries.
    With seed 1 the INL is 0.25 to 0.38 LSB and the DNL 0.23 to 0.37 LSB, in main-DAC steps; the 16-unit
    segments match to 0.30 to 0.40 % (``make dac``, schematic). Not mended yet.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at five crossed corners (``make crossed``, schematic): ss at
+−40 C and 1.98 V, ff at 105 C and 1.62 V, ss at −40 C and 1.62 V with low R and C, ff at −40 C and
+1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The start-up row holds at all of
+them (0.9968 to 1.0020).
+
+The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
+   The V-to-I loop had no unity-gain crossing there (loop gain −6.7 dB). The follower's gate sits about
+   0.5 V above vi, which put the LVT input pair's drains within 0.1 V of its common source, so both pair
+   devices were in triode, the follower ended 29 mV under the held voltage and dq was about 12 % low.
+   Wider LVT diode loads made it worse (53 mV), because only one side left triode. The input pair is now
+   standard-threshold PMOS, whose source sits about 0.3 V higher; the loop has 89° at 6.1 MHz there and
+   88.6° at tt.
+
+Bias regulating loop at high supply
+   At ss, −40 C and 1.98 V the bias loop has 38.9° of phase margin at a 139 MHz crossover, and 51.2° at ff,
+   −40 C and 1.98 V with high R and C; at 1.62 V it keeps 77 to 98° at every crossed corner. The amplifier
+   takes its currents from the supply through 240 kΩ, so they grow with the supply. Above the Miller pole
+   the loop gain levels out near gm1·R_z·gm_pass·R_ref, which is about 15 at tt and higher at high supply,
+   so the crossover moves out among the parasitic poles. Not mended yet; it stands in ``signoff/pending``.
+
+Switch line late at ss with low R and C
+   At ss, −40 C and 1.62 V with low R and C a switch line rises 1.666 ns after the clock pin on the
+   schematic, against 1.561 ns at ss_cold with the same register delay. The cause has not been traced.
+
+Outer comparator at low R and C
+   With dq at 72 to 77 mV the offset bench did not bracket comparator 1 at ss and ff with low R and C, and
+   in one sample at ff with high R and C. At ff with low R and C comparator 1 still decided high 9.4 mV past
+   its tap. The preamplifier output is flat at about 0.21 for 40 to 130 mV of overdrive there, so the
+   bench's slope estimate misleads its search. The bench needs a bracketing fallback before the comparator
+   can be judged there.
+
+Start-up
+--------
+
+vcm and the output common mode settle last
+   With the real loads on vcm (the cancellation DAC's high-pass and the ladder decoupling, about 30 pF) the
+   vcm buffer comes within 1 % only 2.3 to 3.9 µs after the start of the ramp, slowest at ss_hot, and the
+   op-amp's output common mode follows it. Near 2 µs both op-amp outputs sit at about 10 mV while vcm is
+   still low. Every bias current is within 1.3 % of its settled value 3 µs after the ramp, so no change was
+   made.
+
+Trapezoidal ringing in the start-up deck
+   Without the clock the bias pin currents alternated by 1 % between 10 ns steps at ss with low R and C,
+   and the settling time read as the end of the run. The 10 µs run uses Gear integration.
+
+Start-up deck with a running clock
+   The clocked ``qref`` run takes 85 to 90 % of the deck's 41 to 92 s of CPU a corner. Device bypass, a
+   2 ns step ceiling and looser tolerances saved nothing, so the comparators stay out of the deck.

@@ -114,9 +114,10 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - ``qref`` may move k by ±5 % and the op-amp's finite bandwidth by about 8 % more at ss_hot, while
        the feasibility analysis assumed ±3 %.
      - serious
-     - k measured with the op-amp in place was 0.951 at ss_hot with C_q equal to one C_int unit. C_q is
-       now 3.1 % larger, which centres the corner spread on 1: k is 1.013 (tt), 0.971 (ss_hot), 1.026
-       (ff_cold) and 1.015 (ss_cold), within ±3 % with 0.1 % to spare at ss_hot.
+     - k measured with the op-amp in place was 0.951 at ss_hot with C_q equal to one C_int unit. The
+       ``qref`` V-to-I pair is now standard-threshold PMOS, which holds vi within 1.6 % of the held voltage,
+       and C_q is 4.0 % larger than a C_int unit against the integrator's charge loss: k is 0.992 (tt),
+       0.980 (ss_hot), 1.003 (ff_cold) and 1.020 (ss_cold), within ±2.1 %.
      - ``kfactor`` bench at the four corners (``make kfactor``, records/k.txt, flash extracted).
    * - R12
      - The cancellation DAC's select was NMOS pass gates (0.42/0.15), which pull a switch line only to one
