@@ -15,13 +15,13 @@ xrla vdda pa vssa sky130_fd_pr__res_high_po w=1.41 l=90 $ 21 kOhm, gain about 3 
 xrlb vdda pb vssa sky130_fd_pr__res_high_po w=1.41 l=90
 
 * LATCH INPUT
-xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a wider tail ends the pair's integration sooner, which slows decisions near a threshold
 xsp xp pb tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ pb rises with the input; 2.4 um^2, its offset divided by the preamplifier's gain
 xsn xn pa tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * REGENERATION
-xln on op xp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ latch NMOS, offset divided by the preamp gain
-xlp op on xn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches xln
+xln on op xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ doubled against the wiring of on and op (18 fF a node), two fingers around one drain
+xlp op on xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xln
 xpn on op vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ latch PMOS
 xpp op on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches xpn
 

@@ -271,8 +271,27 @@ The latch's two sides carried unequal wiring
    0.7 fF more than ``on``. The StrongARM turns this into about 20 mV per fF at tt. The shorter tracks of
    ``on`` and ``xn`` now run on as far as their partners' do, and ``pb`` runs further along its column.
    With 0.2 fF left on each pair, the mean offset of the sixteen comparators is within ±2.2 mV in every
-   sample. The sigma is 5.59 mV, mean of 10 tt samples on the extracted array, against 4.34 mV on the
-   schematic.
+   sample. The sigma was then 5.59 mV, mean of 10 tt samples on the extracted array, against 4.34 mV on
+   the schematic.
+
+The extracted array was too slow for the cancellation path
+   On the extracted array the delay from the clock pin to the switch lines grew from 0.95 / 1.40 / 0.69 /
+   1.56 ns (tt / ss_hot / ff_cold / ss_cold, schematic) to 1.40 / 2.14 / 1.06 / 2.62 ns. The latch nodes
+   ``on`` and ``op`` carried 18.9 fF each, and 7.2 fF of that was coupling between them, which counts twice
+   during regeneration. Their tracks ran side by side in all three channels, 0.24 µm apart.
+
+   The two nets now have other tracks between them in every channel and their lanes are 0.54 µm apart,
+   which brings the coupling down to 4.2 fF. The latch NMOS is 4 µm, drawn as two fingers around one drain,
+   and the ``on`` track in the middle channel runs 2.4 µm further to match the longer gate drops of ``op``,
+   so the two nodes differ by 0.08 fF. The delay is now 1.23 / 1.89 / 0.92 / 2.01 ns rising and 1.21 /
+   1.90 / 0.91 / 1.99 ns falling, with the earliest select opening at 0.84 / 1.26 / 0.59 / 1.19 ns
+   (``path``, flash extracted). The offset sigma is 5.18 mV, mean of 10 tt samples on the extracted array.
+
+   The slowest decision sits 3 mV from a threshold, where the gain of the input pair matters more than how
+   fast the nodes move. A 4 µm tail cut the delay at three corners but raised ss_cold to 2.17 ns, so the
+   tail stays at 2 µm. A wider latch PMOS, a 6 µm latch NMOS and doubled up/dn inverters each made ss_cold
+   slower (2.30 to 2.40 ns), and doubling the last two clock stages moved ``ck`` by 7 ps. The 1.6 ns target
+   is met at tt and ff_cold only; the coefficient table's delay box now reaches 0.15 period (2.34 ns).
 
 NMOS row out of reach of the substrate ties
    Magic's LU.2 found the right end of the NMOS row 15.2 µm from the nearest p-tap. A second tie now runs

@@ -63,7 +63,8 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - serious
      - dq = 60 mV with C_int = 0.81 pF a side; op-amp swing target ±0.5 V per side at 1.62 V; the swing
        budget includes A·ω·T²/(8·C_int).
-     - ``loop`` and ``tone`` print the peak integrator swing (``swing_peak_v``, ``swing_diff_v``).
+     - ``loop`` and ``tone`` print the peak integrator swing (``swing_peak_v``, ``swing_diff_v``); the
+       recorded tone beside the blocker at ss_cold (``make tone-ss-cold``, schematic) gives SNDR 59.86 dB.
    * - R7
      - A 6-bit cancellation DAC clips on a 12 MHz blocker with a tone, and at ff_cold at 4 MHz.
      - serious
@@ -107,9 +108,9 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - dq follows T/(R·C), so on a fast, low-RC chip at 1.62 V it grows towards 82 mV and the integrator's
        peak swing approaches ±0.6 V per side, more than the op-amp's ±0.5 V target.
      - serious
-     - Not settled: a recorded loop run at ff with low R and C at 1.62 V decides between a smaller dq and
-       a wider swing.
-     - Pending: crossed-corner loop run.
+     - No change: at ff, −40 C, 1.62 V with low R and C dq is 72 mV and the integrator peaks at 0.17 V a
+       side, and the op-amp stays linear to ±0.6 V a side there, so the swing uses about 29 % of its range.
+     - ``make lowrc`` (records/loop_ff_lowrc.txt, schematic).
    * - S3
      - ``qref`` may move k by ±5 % and the op-amp's finite bandwidth by about 8 % more at ss_hot, while
        the feasibility analysis assumed ±3 %.
@@ -160,8 +161,10 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
    * - R17
      - The start-up deck held no ``qref``, ladder or op-amp common-mode loop.
      - moderate
-     - Not built yet.
-     - Pending: start-up of the ladder current and the output common mode.
+     - The start-up bench holds the real ``qref`` with a running clock, its ladder and the op-amp with its
+       common-mode loop, and prints each as a ratio to its settled value with its 1 % settling time (qref
+       1.5 to 1.8 µs, ladder 1.8 to 2.8 µs, output common mode 2.3 to 3.9 µs after the ramp starts).
+     - ``startup`` row at the four corners; ``make crossed`` at the crossed corners.
    * - R18
      - The tone bench's blocker phase gave the loop model's best SNDR of 16 phases.
      - moderate
@@ -191,4 +194,5 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - The node between R_DAC and C_DAC carries the blocker current over ωC_DAC, near the sinks' headroom.
      - moderate
      - C_DAC stays 7.2 pF; the high-pass corner moved with R_DAC only.
-     - ``loop`` and ``tone`` print ``hpf_swing_v``.
+     - ``loop`` and ``tone`` print ``hpf_swing_v`` and the node's lowest and highest voltage
+       (``hpf_low_v``, ``hpf_high_v``) against the sinks below it and the unit sources above it.

@@ -197,10 +197,11 @@ SHEET = (0.0, 26.7, PITCH, 49.4)
 C0 = tracks(1.1, ["nb"])
 C1 = tracks(3.5, ["vdda", "vssa", "pta", "ptb", "pa", "pb"])
 C2 = tracks(13.5, ["inp", "inn", "ref_a", "ref_b", "pa", "pb", "ck"])
-# on and op never share an edge: their coupling counts twice against regeneration
-C3 = tracks(21.9, ["vssa", "tail", "xn", "xp", "op", "set", "rst", "on"])
+# on and op have other tracks between them in every channel, because coupling between them counts twice in
+# regeneration.
+C3 = tracks(21.9, ["vssa", "tail", "xn", "xp", "set", "op", "rst", "on"])
 MIDDLE = tracks(28.9, ["vssa", "xn", "xp", "op", "set", "rst", "on", "q", "qb", "up", "dn", "vdda"])
-C5 = tracks(40.0, ["on", "ck", "op", "set", "rst"])
+C5 = tracks(40.0, ["op", "ck", "on", "set", "rst"])
 BOTTOM_VSSA, TOP_VDDA = 0.445, 42.745
 GLOBAL = [("vssa", BOTTOM_VSSA), ("nb", C0["nb"]), ("vdda", C1["vdda"]), ("vssa", C1["vssa"]), ("inp", C2["inp"]),
           ("inn", C2["inn"]), ("ck", C2["ck"]), ("vssa", C3["vssa"]), ("vssa", MIDDLE["vssa"]),
@@ -212,9 +213,9 @@ QUAD = [(10.2, 6.6, 6, 0.5, ["pa", "pta", "pb", "pta", "pa"], ["inp", "ref_a", "
 # The latch pair has its drains between fingers, A A B B B B A A, since the outer strips of A B B A would give
 # xp twice the junction of xn, and a StrongARM turns such an imbalance into tens of mV of offset.
 LATCH = [(11.0, 17.2, 2, 0.3, ["tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail"], ["pb", "pb", "pa", "pa", "pa", "pa", "pb", "pb"]),
-         (16.6, 17.2, 2, 0.15, ["vssa", "tail", "vssa"], ["ck", "ck"])]
+         (16.6, 17.2, 2, 0.15, ["tail", "vssa"], ["ck"])]
 NMOS = [(10.3, 26.2, 2, 0.15, ["xp", "on", "xp"], ["op", "op"]),
-        (12.4, 26.2, 2, 0.15, ["xn", "op", "xn"], ["on", "on"]),
+        (12.04, 26.2, 2, 0.15, ["xn", "op", "xn"], ["on", "on"]),
         (16.9, 26.2, 0.84, 0.15, ["set", "sm", "vssa", "rm", "rst"], ["rst", "on", "op", "set"]),
         (20.75, 26.2, 2, 0.15, ["q", "vssa", "qb"], ["rst", "set"]),
         (22.65, 26.2, 1, 0.15, ["up", "vssa", "dn"], ["on", "op"])]
@@ -323,6 +324,7 @@ def comparator(cell):
     c3["on"], c5["on"] = c3["op"], (c5["op"][0], c5["on"][1])
     c3["xn"] = (c3["xn"][0], c3["xp"][1] + 2.1)
     middle["xn"] = (middle["xn"][0], middle["xp"][1] + LANES["xn"] - LANES["xp"])
+    middle["on"] = (middle["on"][0], middle["on"][1] + 2.4)  # for op's longer gate drops in C3
     channel(cell, C3, latch + nmos_gates, c3)
     channel(cell, MIDDLE, nmos + pmos, middle)
     channel(cell, C5, pmos_gates, c5)
