@@ -80,9 +80,9 @@ kfactor: setup all
 # recorded runs outside CI at the crossed corners and the two long runs; failures stay in the record
 crossed: setup all
 	mkdir -p records
-	{ echo "# written by make crossed (signoff sim, benches/crossed.toml, schematic)"; \
-	  signoff sim -j $(CORES) --schematic $(CROSSED) startup stab path_crossed --corner $(CROSSED_CORNERS) --out build/crossed; \
-	  signoff sim -j $(CORES) --schematic --samples 2 $(CROSSED) offset --corner $(CROSSED_CORNERS) --out build/crossed_offset; } \
+	{ echo "# written by make crossed (signoff sim, benches/crossed.toml, flash extracted, other blocks schematic)"; \
+	  signoff sim -j $(CORES) $(CROSSED) startup stab path_crossed --corner $(CROSSED_CORNERS) --out build/crossed; \
+	  signoff sim -j $(CORES) --samples 2 $(CROSSED) offset --corner $(CROSSED_CORNERS) --out build/crossed_offset; } \
 	  > records/crossed.txt
 
 lowrc: setup all

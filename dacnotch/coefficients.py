@@ -97,8 +97,8 @@ class Corner:
 # alone. tau_scale follows res_high_po and the MIM capacitor with their corners and the
 # resistor's temperature coefficients.
 K_SPAN = (0.92, 1.05)
-MAIN_DELAY_SPAN = (0.025, 0.065)
-CANCEL_DELAY_SPAN = (0.025, 0.13)
+MAIN_DELAY_SPAN = (0.025, 0.09)
+CANCEL_DELAY_SPAN = (0.025, 0.15)
 
 
 def tau_scale(resistor, capacitor, temperature):

@@ -28,8 +28,9 @@ SETTLED_HOLD_VOLTS = 0.5e-3  # largest change of the held voltage over the last 
 EVENT_GROUP = 88
 LINE_REACHED = 0.1  # a switch line is at its level within this fraction of the supply from the rail
 # main and cancellation DAC delays in periods for the model that settles the start: the cancellation
-# DAC's from the path bench, the main DAC's from the flash's decision there; start state only
-START_DELAYS = {"tt": (0.030, 0.060), "ss_hot": (0.042, 0.089), "ff_cold": (0.022, 0.044), "ss_cold": (0.045, 0.099)}
+# DAC's from the path bench on the extracted array, the main DAC's from the earliest select opening
+# there less the select's own gates; start state only
+START_DELAYS = {"tt": (0.042, 0.079), "ss_hot": (0.059, 0.122), "ff_cold": (0.030, 0.059), "ss_cold": (0.063, 0.129)}
 
 FAILURE_PATTERNS = [
     r"doAnalyses: .*abort",

@@ -123,6 +123,14 @@ Poles outside the unit circle unseen by the phase margin
    shortest cancellation delay and the highest k. This table is the first attempt at the phase margin row:
    45° holds up to 6.5 MHz, with 38.7° at 8 MHz, 29.4° at 10 MHz and 20.3° at 12 MHz (loop equations).
 
+Delay box widened for the extracted array (second attempt at the phase margin row)
+   On the extracted array the cancellation delay reaches 0.129 period at ss_cold (2.01 ns) and the main
+   DAC's decision about 0.06 to 0.08 period at the slow corners, outside the first table's box. The table
+   is now designed over main DAC delays of 0.025 to 0.09 and cancellation delays of 0.025 to 0.15 period,
+   with the same k box and R_DAC. Every setting keeps 30.50 dB, a pole radius of at most 0.950, 6.0 dB at
+   fs/2 and an in-band deviation within −0.29 to +0.41 dB. The phase margin meets 45° up to 6 MHz and
+   falls to 36.1° at 8 MHz, 26.6° at 10 MHz and 16.3° at 12 MHz (loop equations), the second attempt.
+
 High-pass corner raised with R_DAC
    R_DAC fell from 10 to 6 units of 1 kΩ, which raises the high-pass corner from 2.2 to 3.7 MHz at tt and
    gives the best worst-case phase margin at 12 MHz (20.3° against 7.3° with 10 units). The cancel code
