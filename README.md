@@ -86,7 +86,7 @@ missed too. The five transistor loops take about 120 CPU-minutes and the 40 comp
 | `bias` | `cells/bias.spice` | VREF across R_ref by a regulating amplifier, start-up branch, current sinks to every block, buffered vcm = 0.75·VREF |
 | `qref` | `cells/qref.spice` | a copy of the reference current integrated on a MIM unit for one clock period, two rotating capacitors and a hold capacitor, V-to-I into the ladder through 16 ladder units |
 | `opamp` | `cells/opamp.spice` | two-stage Miller, fully differential, NMOS LVT input pair, CMFB for each stage |
-| `flash` | `cells/flash.spice` | 16 comparators, each a continuous-time double-pair preamplifier, a StrongARM latch and an SR latch (`q`, `qb`), with return-to-zero decision outputs (`up`, `dn`) for the select; resistor ladder centred on vcm, clock buffer |
+| `flash` | `cells/flash.spice`, drawn by `layout/flash.py` | 16 comparators, each a continuous-time double-pair preamplifier, a StrongARM latch and an SR latch (`q`, `qb`), with return-to-zero decision outputs (`up`, `dn`) for the select; resistor ladder centred on vcm, tap decoupling, clock buffer |
 | `dac` | `cells/dac.spice` | 16 PMOS units of I_u = 1.5625 µA, each its own instance, steered by the thermometer code; fixed NMOS sinks |
 | `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
 | `dacnotch` | `cells/dacnotch.spice` | top level: R_in, C_int, wiring, wire loads |
@@ -108,18 +108,28 @@ missed too. The five transistor loops take about 120 CPU-minutes and the 40 comp
 ## Running it
 
 On a fresh machine (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim on Icarus,
-Icarus Verilog 13 and `signoff` on the path) each of these commands does its own set-up, the Python packages
+Icarus Verilog 13, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE` (else `python3`) and
+`signoff` on the path) each of these commands does its own set-up, the Python packages
 of `requirements.txt` included:
 
     make typical     # the whole loop with the blocker at the typical corner, printing its figures
     make test        # unit tests, the open items, then signoff on every configuration
+    make layout      # the comparator array's GDS, build/gds/flash.gds (make plot redraws doc/flash_layout.png)
     make path        # clock pin to the cancellation DAC's switch lines at every corner, into records/path.txt
+    make dac         # unit sigma and end-point INL of both DACs at every corner, seed 1, into records/dac.txt
+    make kfactor     # the loop coefficient k with the op-amp in place at every corner, into records/k.txt
+    make crossed     # each block's shortest bench at five crossed corners, into records/crossed.txt
+    make lowrc       # the loop at ff, -40 C, 1.62 V with low R and C, into records/loop_ff_lowrc.txt
+    make tone-ss-cold  # the tone beside the blocker at ss_cold, into records/tone_ss_cold.txt
 
 `make test` runs `signoff run signoff/dacnotch.toml` and, beside it on one core, `signoff run
 signoff/flash.toml` (the comparator array alone), the project's sign-off. `signoff` is a tool this project
 needs and does not contain. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test`
 prints.
+
+The recorded runs are not part of the sign-off. Each record keeps what its run printed, misses
+included, and its first line names the run.
 
 No row of the specification judges the `path` bench (the flash, the main DAC and the cancellation DAC from
 the clock pin to the switch lines, with random candidates that change one register delay after each edge,
