@@ -32,16 +32,6 @@ QREF_DEVICES = {
 CAPACITORS = {"c_q": ["xqref.xcore.xca"], "c_int_p": ["xcip1", "xcip2"], "c_int_n": ["xcin1", "xcin2"]}
 
 
-def statements(lines):
-    groups = []
-    for line in lines:
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
 def integrator_cell(text):
     """The top level with the flash on its own clock, held in reset, and the main DAC's switch inputs
     brought out as d1..d16 and db1..db16 in place of the flash's decisions."""
@@ -51,7 +41,7 @@ def integrator_cell(text):
         stop = next(k for k, line in enumerate(lines) if re.match(r"\.ends\s+dacnotch\b", line))
     except StopIteration:
         raise loopbench.BenchError("no dacnotch subcircuit in the top level") from None
-    groups = statements(lines[start:stop])
+    groups = loopbench.statements(lines[start:stop])
     ports = " ".join(" ".join(line.lstrip("+").split()) for line in groups[0]).split()[2:]
     expected = ["vinp", "vinn", "vref", "clk", "vdda", "vssa"] + [f"q{j}" for j in range(1, UNITS + 1)]
     if ports[:len(expected)] != expected:

@@ -33,22 +33,11 @@ def split_deck(text):
     return circuit, body[start:stop + 1]
 
 
-def statements(lines):
-    """Lines grouped into statements, each with its continuation lines."""
-    groups = []
-    for line in lines:
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
 def start_circuit(circuit):
     """The circuit less qref and the flash, whose bias pins see a diode each as in their cells. It holds
     every node of the bias, the op-amp and the integrator, and solves in well under a second."""
     kept, found = [], set()
-    for group in statements(circuit):
+    for group in loopbench.statements(circuit):
         words = group[0].split()
         name = words[0].lower() if words else ""
         if name in DROPPED:

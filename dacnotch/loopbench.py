@@ -64,6 +64,17 @@ def node_list(prefix, names, width=10):
     return "\n".join(prefix + " ".join(row) for row in rows)
 
 
+def statements(lines):
+    """Lines grouped into statements, each with its continuation lines."""
+    groups = []
+    for line in lines:
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
 def comparator_nets(netlist):
     """Namer of a net inside comparator j of the flash: x1.set in the schematic's hierarchy, x1_set in an
     extracted array, which is flat."""

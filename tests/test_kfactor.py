@@ -126,7 +126,7 @@ def test_figures_from_a_record():
 
 def test_integrator_cell_rewires_the_flash_clock_and_the_dac():
     cell, rest = bench.integrator_cell(bench.TOP.read_text())
-    groups = {group[0].split()[0]: " ".join(group).split() for group in bench.statements(cell.splitlines())
+    groups = {group[0].split()[0]: " ".join(group).split() for group in loopbench.statements(cell.splitlines())
               if group[0].strip()}
     assert groups["xflash"][3] == "flash_clk"
     assert "clk" not in groups["xflash"]
