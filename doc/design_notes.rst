@@ -342,10 +342,10 @@ Cancellation DAC's one-unit segment runs strong
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once at five crossed corners (``make crossed``, schematic): ss at
-−40 C and 1.98 V, ff at 105 C and 1.62 V, ss at −40 C and 1.62 V with low R and C, ff at −40 C and
-1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The start-up row holds at all of
-them (0.9968 to 1.0020).
+Each block's shortest bench was run once at five crossed corners (``make crossed``, flash extracted, other
+blocks schematic): ss at −40 C and 1.98 V, ff at 105 C and 1.62 V, ss at −40 C and 1.62 V with low R and C,
+ff at −40 C and 1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The start-up row
+holds at all of them (0.972 to 1.002), and the offset is 6.0 to 9.6 mV where the bench can measure it.
 
 The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
    The V-to-I loop had no unity-gain crossing there (loop gain −6.7 dB). The follower's gate sits about
@@ -358,18 +358,21 @@ The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
 Bias regulating loop at high supply
    At ss, −40 C and 1.98 V the bias loop has 38.9° of phase margin at a 139 MHz crossover, and 51.2° at ff,
    −40 C and 1.98 V with high R and C; at 1.62 V it keeps 77 to 98° at every crossed corner. The amplifier
-   takes its currents from the supply through 240 kΩ, so they grow with the supply. Above the Miller pole
-   the loop gain levels out near gm1·R_z·gm_pass·R_ref, which is about 15 at tt and higher at high supply,
-   so the crossover moves out among the parasitic poles. Not mended yet; it stands in ``signoff/pending``.
+   takes its currents from the supply through 240 kΩ, so they grow with the supply. A likely cause, not yet
+   checked by simulation, is the gain through the 11 kΩ zero resistor, which levels the loop gain out above
+   the Miller pole near gm1·R_z·gm_pass·R_ref, so that the crossover moves out among the parasitic poles.
+   Not mended yet; it stands in ``signoff/pending``.
 
 Switch line late at ss with low R and C
-   At ss, −40 C and 1.62 V with low R and C a switch line rises 1.666 ns after the clock pin on the
-   schematic, against 1.561 ns at ss_cold with the same register delay. The cause has not been traced.
+   At ss, −40 C and 1.62 V with low R and C a switch line rises 1.99 ns and falls 2.46 ns after the clock
+   pin on the extracted array, against 2.01 and 1.99 ns at ss_cold with the same register delay. The late
+   fall is beyond the 0.15 period that the coefficient table is designed for. The cause has not been
+   traced.
 
 Outer comparator at low R and C
-   With dq at 72 to 77 mV the offset bench did not bracket comparator 1 at ss and ff with low R and C, and
-   in one sample at ff with high R and C. At ff with low R and C comparator 1 still decided high 9.4 mV past
-   its tap. The preamplifier output is flat at about 0.21 for 40 to 130 mV of overdrive there, so the
+   With dq at 72 to 77 mV the offset bench did not bracket comparator 1 at ss and ff with low R and C, nor
+   comparator 16 at ff with high R and C (a bracket 47 mV wide). In an earlier schematic run at ff with low
+   R and C comparator 1 still decided high 9.4 mV past its tap. The preamplifier output is flat at about 0.21 for 40 to 130 mV of overdrive there, so the
    bench's slope estimate misleads its search. The bench needs a bracketing fallback before the comparator
    can be judged there.
 
