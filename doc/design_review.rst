@@ -169,8 +169,9 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - The tone bench's blocker phase gave the loop model's best SNDR of 16 phases.
      - moderate
      - The phase is the one of the model's median SNDR over 16 phases; the model's figure at that phase is
-       printed beside the transistors'.
-     - ``tone`` bench.
+       printed beside the transistors'. The transistors' deficit against the model at tt is not traced yet.
+     - ``tone`` bench; the recorded ss_cold run (``make tone-ss-cold``) gave 59.86 dB on the transistors
+       against 55.48 dB from the model.
    * - R19
      - About 4.5 s of CPU a loop cycle and 50 to 70 s for the operating point.
      - moderate
