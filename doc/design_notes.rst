@@ -376,6 +376,13 @@ Outer comparator at low R and C
    bench's slope estimate misleads its search. The bench needs a bracketing fallback before the comparator
    can be judged there.
 
+Outer comparator unbracketed at ff_cold
+   In the CI run on the extracted array, sample 8 at ff_cold failed: comparator 16 still decided high at
+   4.6 mV below its tap after four rounds. Its y fell only from 0.0042 to 0.0033 over the last 2 mV, so
+   the secant step for an open bracket (y over the calibrated slope plus 1.5 mV) moved about 2 mV a round.
+   An open bracket should step out by at least the distance already covered; not mended yet, so the
+   offset row stands in ``signoff/pending``.
+
 Start-up
 --------
 

@@ -19,32 +19,42 @@ temperature.
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the kit's models (no block is drawn yet) or
-from the loop equations, as marked. The transistor loop runs every analog block as transistors, with the
-resonator RTL co-simulated in Icarus through d_cosim. Each run first simulates bias, `qref` and the flash
-alone for 12 periods at its own corner, which gives the held voltage, dq and the node voltages of the
-operating point; the loop then starts from the settled state of the loop model and runs 150 clock cycles
-with a +10 dBFS blocker on the 12 MHz notch. The figures are from the CI run of `make test` recorded below,
-except the `path` rows, which are from `make path`.
+Every figure below is from ngspice on the kit's models, or from the loop equations where marked. The
+comparator array (`flash`) is drawn and simulated from its extracted netlist (capacitance only) in every
+bench that holds it; the other blocks are schematics. The transistor loop runs every analog block as
+transistors, with the resonator RTL co-simulated in Icarus through d_cosim. Each run first simulates bias,
+`qref` and the flash alone for 12 periods at its own corner, which gives the held voltage, dq and the node
+voltages of the operating point; the loop then starts from the settled state of the loop model and runs
+150 clock cycles with a +10 dBFS blocker on the 12 MHz notch. The figures are from the CI run of
+`make test` recorded below, except the rows marked with a make target, which are from that recorded run.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
-| overload cycles in the last 100 of 150 | ≤ 1 | 0 | 0 | 0 | 0 | `loop`, schematic |
-| blocker attenuation at 12 MHz | ≥ 30 dB | 30.97 dB | 30.43 dB | 30.44 dB | 30.25 dB | `loop`, schematic |
-| analog power | ≤ 14 mW at tt | 5.39 mW | 4.10 mW | 7.27 mW | 3.73 mW | `loop`, schematic |
-| quantizer step dq | 60 mV planned at tt | 57.0 mV | 44.6 mV | 76.0 mV | 45.8 mV | `loop`, schematic |
-| peak integrator swing a side | ±0.5 V target | 0.14 V | 0.12 V | 0.21 V | 0.13 V | `loop`, schematic |
-| peak swing a side at the high-pass node | | 0.12 V | 0.10 V | 0.15 V | 0.12 V | `loop`, schematic |
-| clock pin to switch line, rising / falling | ≤ 1.6 ns target | 1.01 / 1.01 ns | 1.38 / 1.38 ns | 0.66 / 0.66 ns | 1.86 / 1.52 ns | `loop`, schematic |
-| clock pin to switch line, rising / falling | ≤ 1.6 ns target | 0.95 / 0.94 ns | 1.40 / 1.39 ns | 0.69 / 0.68 ns | 1.56 / 1.52 ns | `make path`, schematic |
-| earliest select opening (deadline of the candidate register) | | 0.60 ns | 0.90 ns | 0.43 ns | 0.86 ns | `make path`, schematic |
-| switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `make path`, schematic |
-| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 4.37 mV | 4.57 mV | 4.64 mV | 4.38 mV | `offset`, schematic |
-| the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV after extraction | 4.34 mV | | | | `offset`, schematic; the array is not drawn yet |
-| lowest phase margin of any amplifier loop | ≥ 45° | 66.2° | 69.4° | 57.7° | 66.9° | `stab`, schematic |
-| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 0.9996 | 1.0000 | 1.0024 | 1.0009 | `startup`, schematic |
+| overload cycles in the last 100 of 150 | ≤ 1 | 0 | 0 | 0 | 0 | `loop`, flash extracted |
+| blocker attenuation at 12 MHz | ≥ 30 dB | 30.92 dB | 31.17 dB | 30.74 dB | 30.41 dB | `loop`, flash extracted |
+| analog power | ≤ 14 mW at tt | 5.52 mW | 4.23 mW | 7.40 mW | 3.81 mW | `loop`, flash extracted |
+| quantizer step dq | 60 mV planned at tt | 56.7 mV | 43.3 mV | 75.6 mV | 44.3 mV | `loop`, flash extracted |
+| peak integrator swing a side | ±0.5 V target | 0.15 V | 0.15 V | 0.21 V | 0.16 V | `loop`, flash extracted |
+| high-pass node, peak swing a side (lowest / highest voltage) | | 0.12 V (0.75 / 0.94 V) | 0.10 V (0.75 / 0.91 V) | 0.14 V (0.73 / 0.98 V) | 0.11 V (0.72 / 0.88 V) | `loop`, flash extracted |
+| clock pin to switch line, worst in the run, rising / falling | | 1.31 / 1.30 ns | 2.03 / 2.03 ns | 0.89 / 0.89 ns | 4.13 / 4.12 ns | `loop`, flash extracted |
+| clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.23 / 1.21 ns | 1.89 / 1.90 ns | 0.92 / 0.91 ns | 2.01 / 1.99 ns | `make path`, flash extracted |
+| earliest select opening (deadline of the candidate register) | | 0.84 ns | 1.26 ns | 0.59 ns | 1.19 ns | `make path`, flash extracted |
+| switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
+| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.97 mV (9 of 10) | 6.48 mV | `offset`, flash extracted |
+| the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
+| lowest phase margin of any amplifier loop | ≥ 45° | 65.9° | 69.2° | 57.7° | 66.4° | `stab`, flash extracted |
+| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0003 | 1.0142 | 1.0000 | 1.0055 | `startup` |
+| settling to 1 %: qref, ladder, output common mode | | 1.52, 2.19, 3.02 µs | 1.79, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.62, 2.69, 3.60 µs | `startup` |
+| loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.980 | 1.003 | 1.020 | `make kfactor`, flash extracted |
+| main DAC unit sigma, seed 1 | 0.2 % target | 0.32 % | 0.31 % | 0.33 % | 0.44 % | `make dac`, schematic |
+| cancellation DAC end-point INL, seed 1 | | 0.28 LSB | 0.25 LSB | 0.32 LSB | 0.38 LSB | `make dac`, schematic |
 
-The 576-cycle `tone` bench (tt, schematic) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
+The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
+threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
+4.1 ns, beyond the coefficient table's 0.15-period box, and the loop still held 30.41 dB with no overload.
+One offset sample at ff_cold was not measured (see `signoff/pending`).
+
+The 576-cycle `tone` bench (tt; the figures below are from the previous CI run, on the schematic) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
 and judges the last 512 samples. The SNDR of a 512-sample record moves by some 20 dB with the blocker's
 phase against the tone, so the bench takes the phase at which the loop model gives the lower median of 16
 phases. The loop model runs with k = 1, the delays measured by `path` and the high-pass at its corner value;
@@ -60,11 +70,29 @@ open.
 The logic bench has no mismatch and no unknown output after reset (`rtl`, Icarus, 0 / 0).
 
 The coefficient table (`python3 -m dacnotch.coefficients`, loop equations) is designed over each corner's
-box of k from 0.92 to 1.05, main DAC delay 0.025 to 0.065 and cancellation DAC delay 0.025 to 0.13
-period, and the high-pass at its corner value with R_DAC = 6 kΩ. Every setting holds 30.50 dB, an in-band
-deviation within −0.31 to +0.41 dB, a pole radius of at most 0.948 and 6.0 dB of gain margin at fs/2. The
-phase margin meets 45° up to 6.5 MHz and falls to 38.7° at 8 MHz, 29.4° at 10 MHz and 20.3° at 12 MHz
-(first attempt at that row).
+box of k from 0.92 to 1.05, main DAC delay 0.025 to 0.09 and cancellation DAC delay 0.025 to 0.15 period,
+which holds the delays of the extracted array, and the high-pass at its corner value with R_DAC = 6 kΩ.
+Every setting holds 30.50 dB, an in-band deviation within −0.29 to +0.41 dB, a pole radius of at most
+0.950 and 6.0 dB of gain margin at fs/2. The phase margin meets 45° up to 6 MHz and falls to 36.1° at
+8 MHz, 26.6° at 10 MHz and 16.3° at 12 MHz (second attempt at that row).
+
+Recorded runs outside CI, each in `records/` with the run named on its first line: the loop at ff, −40 C,
+1.62 V with low R and C (`make lowrc`, schematic, before the array was drawn) had no overload, 30.86 dB,
+dq 72 mV and a peak integrator swing of 0.17 V a side; the tone beside the blocker at ss_cold
+(`make tone-ss-cold`, schematic, before the array was drawn) gave 59.86 dB SNDR. `make crossed` runs each
+block's shortest bench at five crossed corners; what fails there is listed in `signoff/pending`.
+
+### Layout
+
+The comparator array is drawn by `layout/flash.py` (klayout.db, run with `$PYTHON_EXE`). Sixteen
+comparator columns of 26 × 50 µm stand between two dummy columns; each column has its load resistors as
+four strips (A B B A) and its input pairs in common centroid. The ladder, with a dummy strip at each end,
+sits centred under the array, so the two halves of every threshold mirror about one point, and the tap
+capacitors lie over the comparators. The array is 468.0 × 70.9 µm (33,174 µm²), has no error in the kit's
+KLayout deck or Magic's full rules, matches its schematic (605 devices, 73 ports) and extracts 3.83 pF of
+wiring capacitance (`signoff/flash.toml`, SIGNOFF PASS in the CI run below).
+
+![comparator array](doc/flash_layout.png)
 
 What is not met or not built yet is listed in `signoff/pending`, each row with its reason.
 
