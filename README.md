@@ -54,7 +54,7 @@ threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_c
 4.1 ns, beyond the coefficient table's 0.15-period box, and the loop still held 30.41 dB with no overload.
 One offset sample at ff_cold was not measured (see `signoff/pending`).
 
-The 576-cycle `tone` bench (tt; the figures below are from the previous CI run, on the schematic) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
+The 576-cycle `tone` bench (tt, flash extracted) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
 and judges the last 512 samples. The SNDR of a 512-sample record moves by some 20 dB with the blocker's
 phase against the tone, so the bench takes the phase at which the loop model gives the lower median of 16
 phases. The loop model runs with k = 1, the delays measured by `path` and the high-pass at its corner value;
@@ -63,9 +63,10 @@ open.
 
 | figure | limit | transistors | loop model, same stimulus |
 |---|---|---|---|
-| SNDR in 1 MHz | ≥ 50 dB | 52.90 dB | 60.43 dB (16 phases: 47.8 to 68.3 dB) |
-| blocker attenuation at 12 MHz | | 30.77 dB | 31.07 dB |
+| SNDR in 1 MHz | ≥ 50 dB | 56.74 dB | 60.59 dB (16 phases: 48.1 to 67.2 dB) |
+| blocker attenuation at 12 MHz | | 30.83 dB | 31.09 dB |
 | samples at ±8 | | 6 of 512 | |
+| peak integrator swing a side | ±0.5 V target | 0.31 V | |
 
 The logic bench has no mismatch and no unknown output after reset (`rtl`, Icarus, 0 / 0).
 
@@ -81,6 +82,31 @@ Recorded runs outside CI, each in `records/` with the run named on its first lin
 dq 72 mV and a peak integrator swing of 0.17 V a side; the tone beside the blocker at ss_cold
 (`make tone-ss-cold`, schematic, before the array was drawn) gave 59.86 dB SNDR. `make crossed` runs each
 block's shortest bench at five crossed corners; what fails there is listed in `signoff/pending`.
+
+### Layout
+
+The comparator array is drawn by `layout/flash.py` (klayout.db, run with `$PYTHON_EXE`). Sixteen
+comparator columns of 26 × 50 µm stand between two dummy columns; each column has its load resistors as
+four strips (A B B A) and its input pairs in common centroid. The ladder, with a dummy strip at each end,
+sits centred under the array, so the two halves of every threshold mirror about one point, and the tap
+capacitors lie over the comparators. The array is 468.0 × 70.9 µm (33,174 µm²), has no error in the kit's
+KLayout deck or Magic's full rules, matches its schematic (605 devices, 73 ports) and extracts 3.83 pF of
+wiring capacitance (`signoff/flash.toml`, SIGNOFF PASS in the CI run below).
+
+![comparator array](doc/flash_layout.png)
+
+What is not met or not built yet is listed in `signoff/pending`, each row with its reason.
+
+### Run time
+
+The whole CI run (`.ci/run` on commit 0f4d38e, 8 cores, a fresh clone with an empty HOME) took 93.1
+minutes of wall time and 387 CPU-minutes, and for its first 40 minutes an extra tone run shared the cores.
+It ended `SIGNOFF FAIL` on `signoff/dacnotch.toml`, because one offset sample at ff_cold gave no value and
+that row was not yet listed in `signoff/pending`, and `SIGNOFF PASS` on `signoff/flash.toml`. Both
+run-time limits of CI (60 minutes of wall time, 150 CPU-minutes) are missed. The critical path is the
+`tone` run on the extracted array (about 90 minutes of wall time for 576 cycles, against 55 on the
+schematic), and the 50 offset samples on the extracted array take about 2 CPU-minutes each. A 1 ns step
+ceiling saved 15 % but changed 82 of the 150 codes of the typical loop run, so it is not used.
 
 ### Layout
 
