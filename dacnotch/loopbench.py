@@ -18,8 +18,9 @@ STEP_VOLTS = 0.060  # dq, differential, as planned
 R_DAC = coefficients.R_DAC_UNITS * coefficients.R_UNIT
 UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
-# settled qref hold by corner in the loop's starting phase, from 30 periods of bias, qref and the flash
-# alone; the loop's own reference run starts from it and measures the held voltage again
+# qref hold by corner in the loop's starting phase: settled values from 30 periods of bias, qref and the
+# flash alone with C_q of one C_int unit, scaled by C_q's present area; the loop's own reference run starts
+# from it and measures the held voltage again
 HOLD_VOLTS = {"tt": 0.2277, "ss_hot": 0.1733, "ff_cold": 0.3045, "ss_cold": 0.1806}
 BITS = 11
 LADDER_STEPS = 7.5  # lad_top - lad_bot over dq
