@@ -82,7 +82,7 @@ crossed: setup all
 	mkdir -p records
 	{ echo "# written by make crossed (signoff sim, benches/crossed.toml, flash extracted, other blocks schematic)"; \
 	  signoff sim -j $(CORES) $(CROSSED) startup stab path_crossed --corner $(CROSSED_CORNERS) --out build/crossed; \
-	  signoff sim -j $(CORES) --samples 2 $(CROSSED) offset --corner $(CROSSED_CORNERS) --out build/crossed_offset; } \
+	  signoff sim -j $(CORES) --samples 2 $(CROSSED) offset_crossed --corner $(CROSSED_CORNERS) --out build/crossed_offset; } \
 	  > records/crossed.txt
 
 lowrc: setup all

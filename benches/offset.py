@@ -22,6 +22,9 @@ LARGEST_SLOPE = 30.0
 OVERSHOOT = 1.15
 STEP_MARGIN = 1.0e-3
 EXTRA_MARGIN = 1.5e-3  # an open bracket after round 2 steps out further
+# y can flatten near the trip (1 mV of overdrive moved y by 0.45 mV at ff_cold), so the linear estimate
+# alone may creep toward a distant trip; an open bracket steps out by at least the distance it has already
+# moved since round 2, which doubles the search span each round.
 LARGEST_STEP = 40e-3
 INSIDE = 0.15
 WIDEST_BRACKET = 30e-3
@@ -31,8 +34,8 @@ REFINED_BRACKET = 16e-3
 NEAREST = 3e-3
 
 COMPARATORS = 16
-ROUNDS = 2  # fixed rounds; rounds 3 and 4 hold only the comparators still unbracketed or wide
-EXTRA_ROUNDS = 2
+ROUNDS = 2  # fixed rounds; rounds 3 to 5 hold only the comparators still unbracketed or wide
+EXTRA_ROUNDS = 3
 MODES = ("dacnotch", "flash")
 
 # decision outputs: 8 fF of wire and the select's NAND2 input (NMOS 1.0 um, PMOS 0.84 um at 0.15 um)
@@ -413,6 +416,8 @@ def evaluation(vdd, inner, round_, j, n):
                   f"set calibration_difference{n} = \"$&difference\""]
     if round_ == 1:
         lines += [f"set first_difference{j} = \"$&difference\"", f"set first_overdrive{j} = \"$&overdrive\""]
+    if round_ == 2:
+        lines += [f"set second_overdrive{j} = \"$&overdrive\""]
     return lines
 
 
@@ -464,15 +469,32 @@ def step_out(j):
 
 
 def refine(j):
-    # secant inside the bracket, kept off its ends; an unbracketed trip steps out again from the nearer side
+    # secant inside the bracket, kept off its ends; an unbracketed trip steps out again from the nearer side,
+    # by the linear estimate or by the distance moved since round 2, whichever is larger
     return [
         f"let low = $below{j}",
         f"let high = $above{j}",
         "if low lt -1",
-        f"let target = high - ({OVERSHOOT} * abs($above_difference{j}) / $slope + {EXTRA_MARGIN})",
+        f"let step = {OVERSHOOT} * abs($above_difference{j}) / $slope + {EXTRA_MARGIN}",
+        f"let covered = abs($second_overdrive{j} - high)",
+        "if covered gt step",
+        "let step = covered",
+        "end",
+        f"if step gt {LARGEST_STEP}",
+        f"let step = {LARGEST_STEP}",
+        "end",
+        "let target = high - step",
         "else",
         "if high gt 1",
-        f"let target = low + ({OVERSHOOT} * abs($below_difference{j}) / $slope + {EXTRA_MARGIN})",
+        f"let step = {OVERSHOOT} * abs($below_difference{j}) / $slope + {EXTRA_MARGIN}",
+        f"let covered = abs(low - $second_overdrive{j})",
+        "if covered gt step",
+        "let step = covered",
+        "end",
+        f"if step gt {LARGEST_STEP}",
+        f"let step = {LARGEST_STEP}",
+        "end",
+        "let target = low + step",
         "else",
         f"let target = low - ($below_difference{j}) * (high - low) / (($above_difference{j}) - ($below_difference{j}))",
         f"let margin = {INSIDE} * (high - low)",
@@ -511,7 +533,10 @@ def main():
         sys.exit(f"missing environment variable {error}")
     except ValueError as error:
         sys.exit(f"SIGNOFF_VDD: {error}")
-    hold = loopbench.HOLD_VOLTS.get(os.environ.get("SIGNOFF_CORNER", ""), loopbench.HOLD_VOLTS["tt"])
+    try:
+        hold = loopbench.hold_start(os.environ.get("SIGNOFF_CORNER", ""))
+    except loopbench.BenchError as error:
+        sys.exit(f"offset: {error}")
     directory.mkdir(parents=True, exist_ok=True)
     levels = None
     if mode == "dacnotch":

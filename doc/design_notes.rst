@@ -345,7 +345,7 @@ Crossed corners
 Each block's shortest bench was run once at five crossed corners (``make crossed``, flash extracted, other
 blocks schematic): ss at −40 C and 1.98 V, ff at 105 C and 1.62 V, ss at −40 C and 1.62 V with low R and C,
 ff at −40 C and 1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The start-up row
-holds at all of them (0.972 to 1.002), and the offset is 6.0 to 9.6 mV where the bench can measure it.
+holds at all of them (0.972 to 1.002), and the offset sigma is 6.4 to 9.8 mV (2 samples a corner).
 
 The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
    The V-to-I loop had no unity-gain crossing there (loop gain −6.7 dB). The follower's gate sits about
@@ -371,17 +371,26 @@ Switch line late at ss with low R and C
 
 Outer comparator at low R and C
    With dq at 72 to 77 mV the offset bench did not bracket comparator 1 at ss and ff with low R and C, nor
-   comparator 16 at ff with high R and C (a bracket 47 mV wide). In an earlier schematic run at ff with low
-   R and C comparator 1 still decided high 9.4 mV past its tap. The preamplifier output is flat at about 0.21 for 40 to 130 mV of overdrive there, so the
-   bench's slope estimate misleads its search. The bench needs a bracketing fallback before the comparator
-   can be judged there.
+   comparator 16 at ff with high R and C (a bracket 47 mV wide). The cause was the bench, not the array:
+   for a corner missing from its start table it fell back silently to tt's held voltage (0.228 V against
+   0.305 V settled at low R and C, 0.180 V at high R and C), so the ladder was still settling through the
+   whole run and comparator 1's first test sat 120 to 160 mV past its tap, where the preamplifier output
+   is flat at about 0.21. The bench now fails on a corner that it has no start for, and the crossed runs
+   start ``qref`` from the locked corner with the same resistor and capacitor corner (``offset_crossed`` in
+   ``benches/crossed.toml``). With that and the step-out below, every crossed corner is measured; at ss,
+   −40 C, 1.62 V with low R and C the 2 samples of ``make crossed`` give 9.79 mV and 10 samples give
+   7.53 mV (5.18 to 11.62 mV a sample; ``signoff sim -j 7 --samples 10 benches/crossed.toml
+   offset_crossed --corner ss_lowrc``, flash extracted).
 
 Outer comparator unbracketed at ff_cold
    In the CI run on the extracted array, sample 8 at ff_cold failed: comparator 16 still decided high at
    4.6 mV below its tap after four rounds. Its y fell only from 0.0042 to 0.0033 over the last 2 mV, so
    the secant step for an open bracket (y over the calibrated slope plus 1.5 mV) moved about 2 mV a round.
-   An open bracket should step out by at least the distance already covered; not mended yet, so the
-   offset row stands in ``signoff/pending``.
+   An open bracket now steps out by the larger of that estimate and the distance it has moved since
+   round 2, which doubles the span each round, and a fifth round refines a bracket found late. All 10
+   ff_cold samples are then measured: 5.98 mV, sample 8 at 7.71 mV with comparator 16's trip bracketed
+   between −9.0 and −2.6 mV (``signoff sim --samples 10 signoff/dacnotch.toml offset --corner ff_cold``,
+   flash extracted).
 
 Start-up
 --------

@@ -156,8 +156,10 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
        for an unknown corner.
      - moderate
      - A reference run of bias, ``qref`` and the flash at the run's own corner gives the held voltage and
-       dq, which scale the start; an unknown corner fails.
-     - ``loop`` and ``tone`` benches.
+       dq, which scale the start; an unknown corner fails. The offset bench kept the fallback to tt until
+       the crossed corners showed it (see the design notes, outer comparator at low R and C); it now fails
+       on an unknown corner too.
+     - ``loop`` and ``tone`` benches; ``tests/test_offset.py`` (an unknown corner fails).
    * - R17
      - The start-up deck held no ``qref``, ladder or op-amp common-mode loop.
      - moderate

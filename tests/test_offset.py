@@ -282,3 +282,59 @@ def test_bench_with_missing_netlist_fails(tmp_path):
                          env=environment, capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
     assert "offset_rms_mv" not in run.stdout
+
+
+def refined_guess(tmp_path, below, above, below_difference, above_difference, second, slope=3.3955):
+    """Guess that the bench's refine step plans for comparator 16, run in ngspice's control language."""
+    module = bench()
+    lines = [f"set slope = {slope}", f"set below16 = {below}", f"set above16 = {above}",
+             f"set below_difference16 = {below_difference}", f"set above_difference16 = {above_difference}",
+             f"set second_overdrive16 = {second}"] + module.refine(16) + ["echo \"guess $guess16\""]
+    deck = tmp_path / "refine.sp"
+    deck.write_text("* refine step\nv1 a 0 1\nr1 a 0 1k\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = [l.split()[1] for l in run.stdout.splitlines() if l.startswith("guess ")]
+    assert len(found) == 1, run.stdout + run.stderr
+    return float(found[0])
+
+
+def test_open_bracket_steps_by_the_linear_estimate_first(tmp_path):
+    # y 17.3 mV at +4.75 mV, slope 3.3955: 1.15 * 0.0173 / 3.3955 + 1.5 mV = 7.36 mV below
+    guess = refined_guess(tmp_path, -2, 0.00475, 0, 0.0173, second=0.00475)
+    assert guess == pytest.approx(0.00475 - 0.0073592, abs=2e-6)
+
+
+def test_open_bracket_steps_by_the_distance_already_moved(tmp_path):
+    # the log of ff_cold sample 8: still above the trip 7.33 mV below round 2, with y down to 4.2 mV
+    guess = refined_guess(tmp_path, -2, -0.00258, 0, 0.00423, second=0.00475)
+    assert guess == pytest.approx(-0.00258 - 0.00733, abs=2e-6)
+
+
+def test_open_bracket_above_steps_up(tmp_path):
+    guess = refined_guess(tmp_path, 0.00258, 2, -0.00423, 0, second=-0.00475)
+    assert guess == pytest.approx(0.00258 + 0.00733, abs=2e-6)
+
+
+def test_open_bracket_step_is_capped(tmp_path):
+    guess = refined_guess(tmp_path, -2, -0.05, 0, 0.001, second=0.01)
+    assert guess == pytest.approx(-0.05 - 0.04, abs=2e-6)
+
+
+def test_closed_bracket_takes_the_secant(tmp_path):
+    # y -10 mV at -2 mV and +20 mV at +4 mV: zero at 0 V
+    assert refined_guess(tmp_path, -0.002, 0.004, -0.01, 0.02, second=0.004) == pytest.approx(0.0, abs=2e-6)
+    # a secant at the bracket's end is pulled 15 % of the width inside
+    assert refined_guess(tmp_path, -0.002, 0.004, -0.0001, 0.02, second=0.004) == pytest.approx(-0.0011, abs=2e-6)
+
+
+def test_bench_with_unknown_corner_fails(tmp_path):
+    # qref's start is kept for the locked corners only; another corner must not borrow tt's
+    (tmp_path / "header.sp").write_text("* empty header\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"), SIGNOFF_CORNER="no_such_corner",
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py")], cwd=ROOT,
+                         env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert "no held-voltage start" in run.stderr
+    assert not (tmp_path / "offset.sp").exists()

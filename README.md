@@ -52,7 +52,6 @@ voltages of the operating point; the loop then starts from the settled state of 
 The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
 threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
 4.1 ns, beyond the coefficient table's 0.15-period box, and the loop still held 30.41 dB with no overload.
-One offset sample at ff_cold was not measured (see `signoff/pending`).
 
 The 576-cycle `tone` bench (tt, flash extracted) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
 and judges the last 512 samples. The SNDR of a 512-sample record moves by some 20 dB with the blocker's
@@ -107,31 +106,6 @@ run-time limits of CI (60 minutes of wall time, 150 CPU-minutes) are missed. The
 `tone` run on the extracted array (about 90 minutes of wall time for 576 cycles, against 55 on the
 schematic), and the 50 offset samples on the extracted array take about 2 CPU-minutes each. A 1 ns step
 ceiling saved 15 % but changed 82 of the 150 codes of the typical loop run, so it is not used.
-
-### Layout
-
-The comparator array is drawn by `layout/flash.py` (klayout.db, run with `$PYTHON_EXE`). Sixteen
-comparator columns of 26 × 50 µm stand between two dummy columns; each column has its load resistors as
-four strips (A B B A) and its input pairs in common centroid. The ladder, with a dummy strip at each end,
-sits centred under the array, so the two halves of every threshold mirror about one point, and the tap
-capacitors lie over the comparators. The array is 468.0 × 70.9 µm (33,174 µm²), has no error in the kit's
-KLayout deck or Magic's full rules, matches its schematic (605 devices, 73 ports) and extracts 3.83 pF of
-wiring capacitance (`signoff/flash.toml`, SIGNOFF PASS in the CI run below).
-
-![comparator array](doc/flash_layout.png)
-
-What is not met or not built yet is listed in `signoff/pending`, each row with its reason.
-
-### Run time
-
-A transistor loop cycle takes about 5.5 to 6.6 s of CPU (about 1,450 transistors at about 105 time
-points a cycle; the transmission-gate select added about 300), so `loop` takes 14 to 18 minutes a
-corner and `tone` about 55 minutes. A 1 ns step ceiling saved 15 % but changed 82 of the 150 codes of
-the typical loop run, so it is not used. The whole CI run (`.ci/run`, 8 cores) took 50.0 minutes of wall
-time and 197 CPU-minutes. That is within the 60 minutes of wall time that CI must stay within but over its
-150 CPU-minutes, so a 2-core machine would need about 100 minutes; the plan's 6 minutes a loop run is
-missed too. The five transistor loops take about 120 CPU-minutes and the 40 comparator-offset samples
-(80 to 145 s each, every clock edge of the array costing about 2 s) about 60.
 
 ## Blocks
 
