@@ -468,32 +468,32 @@ def step_out(j):
     ]
 
 
+def open_step(j, end, side):
+    """Step from the nearer end of an open bracket: the linear estimate or the distance moved since
+    round 2, whichever is larger, up to LARGEST_STEP."""
+    return [
+        f"let step = {OVERSHOOT} * abs(${side}_difference{j}) / $slope + {EXTRA_MARGIN}",
+        f"let covered = abs($second_overdrive{j} - {end})",
+        "if covered gt step",
+        "let step = covered",
+        "end",
+        f"if step gt {LARGEST_STEP}",
+        f"let step = {LARGEST_STEP}",
+        "end",
+    ]
+
+
 def refine(j):
-    # secant inside the bracket, kept off its ends; an unbracketed trip steps out again from the nearer side,
-    # by the linear estimate or by the distance moved since round 2, whichever is larger
+    # secant inside the bracket, kept off its ends; an unbracketed trip steps out again from the nearer side
     return [
         f"let low = $below{j}",
         f"let high = $above{j}",
         "if low lt -1",
-        f"let step = {OVERSHOOT} * abs($above_difference{j}) / $slope + {EXTRA_MARGIN}",
-        f"let covered = abs($second_overdrive{j} - high)",
-        "if covered gt step",
-        "let step = covered",
-        "end",
-        f"if step gt {LARGEST_STEP}",
-        f"let step = {LARGEST_STEP}",
-        "end",
+        *open_step(j, "high", "above"),
         "let target = high - step",
         "else",
         "if high gt 1",
-        f"let step = {OVERSHOOT} * abs($below_difference{j}) / $slope + {EXTRA_MARGIN}",
-        f"let covered = abs(low - $second_overdrive{j})",
-        "if covered gt step",
-        "let step = covered",
-        "end",
-        f"if step gt {LARGEST_STEP}",
-        f"let step = {LARGEST_STEP}",
-        "end",
+        *open_step(j, "low", "below"),
         "let target = low + step",
         "else",
         f"let target = low - ($below_difference{j}) * (high - low) / (($above_difference{j}) - ($below_difference{j}))",
