@@ -5,7 +5,7 @@ CROSSED := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_lowrc,ff_highrc,ff_lowrc
 CORES := $(shell nproc)
 
-RTL := rtl/resonator.sv
+RTL := rtl/resonator.sv rtl/overload_monitor.sv rtl/dacnotch_logic.sv
 COSIM := build/rtl/resonator_cosim.vvp
 LAYOUT := build/gds/flash.gds
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from dacnotch import resonator as rtl_model  # noqa: E402
 
 BUILD = ROOT / "build" / "rtl"
+RTL = ["rtl/resonator.sv", "rtl/overload_monitor.sv", "rtl/dacnotch_logic.sv"]
 SAMPLE_RATE = 64e6
 Q = 24
 SEED = 20261220
@@ -35,18 +36,25 @@ class Recorder:
         self.lines = []
         self.rail_codes = set()
         self.clamped = 0
+        self.clears = {0: 0, 1: 0}
+        self.overload_edges = set()
 
     def cycle(self, rst_n, notch_en, coefficients, therm):
         if rst_n:
             error_selected = self.model.error[rtl_model.level(therm) + 8]
             b0 = self.model.b0
+            overload = self.model.overload
             self.model.clock(therm, notch_en, *coefficients)
             self.coverage(b0, error_selected)
+            self.clears[int(notch_en)] += self.model.cleared
+            if self.model.overload != overload:
+                self.overload_edges.add(self.model.overload)
         else:
             self.model.reset()
         fields = [rst_n, int(notch_en)] + [word(c, 14) for c in coefficients] + [therm]
         text = " ".join(f"{value:x}" for value in fields)
-        self.lines.append(f"{text} {word(self.model.dout, 5):x} {self.model.cand():x}")
+        self.lines.append(f"{text} {word(self.model.dout, 5):x} {self.model.cand():x} "
+                          f"{self.model.overload:x} {int(self.model.cleared):x}")
 
     def coverage(self, b0, error_selected):
         for i, code in enumerate(self.model.codes()):
@@ -113,8 +121,59 @@ def vectors(seed=SEED):
         rst_n = 0 if 450 <= n < 453 else 1
         recorder.cycle(rst_n, notch_en, coefficients, random_level())
 
+    # overload monitor and clear
+    a1, a2 = notch_poles(10e6)
+    coefficients = [a1, a2, 2500, -2000, 400]
+    window = rtl_model.WINDOW
+    limit = rtl_model.OVERLOAD_LIMIT
+    run = rtl_model.CLEAR_RUN
+
+    def quiet(count, notch_en=1):
+        for _ in range(count):
+            recorder.cycle(1, notch_en, coefficients, rtl_model.therm_of(generator.randint(-7, 7)))
+
+    def burst(levels, notch_en=1):
+        for y in levels:
+            recorder.cycle(1, notch_en, coefficients, rtl_model.therm_of(y))
+
+    # exactly the limit in one window, then one more, every third cycle so that they leave in turn
+    quiet(window)
+    for count in (limit, limit + 1):
+        for k in range(count):
+            burst([8 if k % 2 else -8])
+            quiet(2)
+        quiet(window)
+
+    # runs one short of the clear and exactly the clear, each sign and both alternating
+    for length in (run - 1, run):
+        for levels in ([8] * length, [-8] * length, [8, -8] * length, [-8, 8] * length):
+            burst(levels[:length])
+            quiet(window + 4)
+
+    # a long run clears again at each further run length
+    burst([8] * (2 * run + 3))
+    quiet(window)
+
+    # clear with the notch disabled, and a run that starts disabled and clears enabled
+    burst([-8] * run, notch_en=0)
+    quiet(8, notch_en=0)
+    burst([8] * (run // 2), notch_en=0)
+    burst([8] * (run - run // 2))
+    quiet(window)
+
+    # reset in the middle of a run restarts the count
+    burst([-8] * (run - 3))
+    recorder.cycle(0, 1, coefficients, rtl_model.therm_of(-8))
+    recorder.cycle(0, 1, coefficients, rtl_model.therm_of(8))
+    burst([-8] * (run - 1))
+    quiet(3)
+    burst([8] * run)
+    quiet(window)
+
     if recorder.rail_codes != {rtl_model.CODE_MIN, rtl_model.CODE_MAX} or recorder.clamped == 0:
         raise RuntimeError("vectors miss the requantizer rails or the error clamp")
+    if recorder.overload_edges != {0, 1} or 0 in recorder.clears.values():
+        raise RuntimeError("vectors miss an overload edge or a clear with the notch enabled or disabled")
     return recorder.lines
 
 
@@ -140,9 +199,9 @@ def main():
     vector_file.write_text("\n".join(vectors()) + "\n")
 
     benches = {
-        "tb_resonator": ["rtl/resonator.sv", "sim/tb_resonator.sv"],
-        "tb_reset": ["rtl/resonator.sv", "sim/tb_reset.sv"],
-        "resonator_cosim": ["rtl/resonator.sv", "sim/resonator_cosim.sv"],
+        "tb_resonator": RTL + ["sim/tb_resonator.sv"],
+        "tb_reset": RTL + ["sim/tb_reset.sv"],
+        "resonator_cosim": RTL + ["sim/resonator_cosim.sv"],
     }
     for name, sources in benches.items():
         run(["iverilog", "-g2012", "-o", str(BUILD / f"{name}.vvp")] + sources,

@@ -12,8 +12,14 @@ LEVELS = 17
 COMPARATORS = 16
 PATTERN_BITS = 11
 
+# OVERLOAD AND CLEAR
+WINDOW = 32             # decisions seen by the overload monitor, the latest included
+OVERLOAD_LIMIT = 8      # overload is raised above this count of +/-8 in the window
+CLEAR_RUN = 16          # decisions in a row at +/-8 that clear the resonator
+
 REGISTERS = ("a1", "a2", "b0", "b1", "b2", "k1", "p", "u_previous", "y_previous",
-             "pattern", "error")
+             "pattern", "error", "overload", "run", "history")
+LISTS = ("pattern", "error", "history")
 COEFFICIENTS = ("a1", "a2", "b0", "b1", "b2")
 
 
@@ -75,12 +81,15 @@ def therm_of(y):
     return (1 << (int(y) + 8)) - 1
 
 
-# RESONATOR
+# RESONATOR AND MONITOR
 class Resonator:
-    """Registers and next-state logic of rtl/resonator.sv.
+    """Registers and next-state logic of rtl/dacnotch_logic.sv, the resonator with its monitor.
 
     clock() is one rising edge: it takes the comparator word present during the
-    period before the edge and the pins, and updates every register.
+    period before the edge and the pins, and updates every register. history holds
+    the saturation flags of the last WINDOW decisions, the latest first, and run the
+    decisions in a row at +/-8 before the next one. cleared tells whether the last
+    edge cleared the resonator after CLEAR_RUN of them.
     """
 
     def __init__(self):
@@ -95,6 +104,10 @@ class Resonator:
         self.y_previous = 0
         self.pattern = [IDLE_PATTERN] * LEVELS
         self.error = [0] * LEVELS
+        self.overload = 0
+        self.run = 0
+        self.history = [0] * WINDOW
+        self.cleared = False
 
     @property
     def dout(self):
@@ -102,8 +115,8 @@ class Resonator:
 
     def state(self):
         registers = {name: getattr(self, name) for name in REGISTERS}
-        registers["pattern"] = list(self.pattern)
-        registers["error"] = list(self.error)
+        for name in LISTS:
+            registers[name] = list(registers[name])
         return registers
 
     def load(self, registers):
@@ -125,9 +138,21 @@ class Resonator:
             check_signed("error", error, 13)
             if abs(error) > ERROR_LIMIT:
                 raise ValueError(f"error {error} beyond the clamp")
+        history = registers["history"]
+        if not isinstance(history, list) or len(history) != WINDOW:
+            raise ValueError(f"history needs {WINDOW} flags")
+        for name, value in [("overload", registers["overload"])] + [("history", flag) for flag in history]:
+            if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value not in (0, 1):
+                raise ValueError(f"{name} flag {value!r} is neither 0 nor 1")
+        if registers["overload"] != int(sum(history) > OVERLOAD_LIMIT):
+            raise ValueError("overload disagrees with the history")
+        run = check_signed("run", registers["run"], 6)
+        if not 0 <= run < CLEAR_RUN:
+            raise ValueError(f"run {run} outside 0..{CLEAR_RUN - 1}")
         for name in REGISTERS:
             value = registers[name]
             setattr(self, name, list(value) if isinstance(value, list) else value)
+        self.cleared = False
 
     def codes(self):
         return [decode(pattern) for pattern in self.pattern]
@@ -141,6 +166,12 @@ class Resonator:
         for name, value in pins.items():
             pins[name] = check_signed(name, value, COEFFICIENT_BITS)
         y = level(therm)
+
+        # saturated run and window
+        flag = int(abs(y) == 8)
+        run = self.run + 1 if flag else 0
+        clear = run == CLEAR_RUN
+        history = [flag] + self.history[:-1]
 
         # resonator from registers, y through constants
         accumulator = (self.k1 * y + self.a1 * self.p
@@ -161,7 +192,7 @@ class Resonator:
             pattern_next.append(encode(code))
             error_next.append(max(-ERROR_LIMIT, min(ERROR_LIMIT, error)))
 
-        if not notch_en:
+        if clear or not notch_en:
             p_next = 0
             u_next = 0
             pattern_next = [IDLE_PATTERN] * LEVELS
@@ -173,6 +204,10 @@ class Resonator:
         self.y_previous = y
         self.pattern = pattern_next
         self.error = error_next
+        self.overload = int(sum(history) > OVERLOAD_LIMIT)
+        self.run = 0 if clear else run
+        self.history = history
+        self.cleared = clear
         for name, value in pins.items():
             setattr(self, name, value)
 
@@ -207,7 +242,7 @@ def read_state(path):
             name, values = fields[0], [int(v) for v in fields[1:]]
             if name not in REGISTERS or name in registers:
                 raise ValueError(f"{path}: unexpected register {name}")
-            if name in ("pattern", "error"):
+            if name in LISTS:
                 registers[name] = values
             elif len(values) == 1:
                 registers[name] = values[0]

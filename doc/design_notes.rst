@@ -137,6 +137,30 @@ High-pass corner raised with R_DAC
    for a +10 dBFS blocker at 4 MHz stays at 39 of 64; four units would need 52. C_DAC stays 7.2 pF, since
    it sets the swing at the node between the two.
 
+Overload limit raised from 3 to 8 of 32
+   The monitor first raised ``overload`` above 3 of the last 32 codes at ±8. In the loop model a −3 dBFS
+   tone beside the +10 dBFS blocker puts up to 4 codes at ±8 into one window at two of 16 blocker phases,
+   so the flag would have risen in normal operation. A real overload (the blocker with the notch off or
+   set elsewhere, a +3 dBFS tone) keeps 20 or more in every window, so the limit is now 8.
+
+Resonator clear after 16, not 8
+   With the clear on the 8th code in a row at ±8, a 4 MHz notch facing a 12 MHz blocker stayed saturated
+   for all 500 cycles of a loop model run and cleared 122 times. The clear now comes on the 16th. Normal
+   operation never has two ±8 codes in a row after the start, and from a cleared state the loop model's
+   last ±8 comes within 13 cycles (notch_en rising with the blocker on, every vertex of the four corner
+   boxes), so a saturated limit cycle ends within 29 cycles. After a change of coefficients from 4 to
+   12 MHz the last ±8 comes 44 cycles later, against 70 without the clear. A limit cycle that leaves ±8
+   now and then does not trip the clear; the monitor flags it.
+
+Real-number model against the Python loop model
+   The real-number model integrates each period in closed form between the edge and the two switching
+   instants, with the logic RTL inside. Every term is formed in the same order as in the Python loop model,
+   so the two give the same doubles: no code differed over 34 runs of 1000 cycles (17 settings at two
+   vertices of the design box) and two of 8192. An 8192-cycle run takes about 9 s of CPU in Icarus,
+   almost all of it in the RTL's candidate arithmetic. The cancellation delay is the later of the candidate
+   register and the select; a register later than the select would move a switch line twice, which the
+   model does not show.
+
 Co-simulated loop
 -----------------
 

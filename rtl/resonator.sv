@@ -3,6 +3,7 @@ module resonator (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               notch_en,
+  input  logic               clear,       // zeroes the state at this edge
   input  logic signed [13:0] a1, a2, b0, b1, b2,
   input  logic        [15:0] therm,
   output logic       [186:0] cand,
@@ -117,7 +118,7 @@ module resonator (
       b2_r <= b2;
       k1_r <= k1_next;
       dout <= y[4:0];
-      if (notch_en) begin
+      if (notch_en && !clear) begin
         p_r <= p_next;
         u_previous_r <= u_next;
         pattern_r <= pattern_next;

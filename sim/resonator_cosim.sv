@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
-// Co-simulation wrapper that starts the resonator from the loop model's settled state.
+// Co-simulation wrapper that starts the logic from the loop model's settled state.
 // Ports are split to 32 bits or less and declared ascending, because the Icarus shim of
 // d_cosim carries at most 32 bits a port and hands each port over left bit first. The
 // d_cosim order is then clk, rst_n, therm[0..15], cand_0[0..10] ... cand_16[0..10],
-// dout[0..4], every vector from its bit 0; cand_i is candidate i (y = i - 8).
+// dout[0..4], every vector from its bit 0; cand_i is candidate i (y = i - 8). The overload
+// flag stays inside, because the loop netlist bridges exactly these ports.
 module resonator_cosim (
   input  logic         clk,
   input  logic         rst_n,
@@ -29,12 +30,14 @@ module resonator_cosim (
 );
 
   localparam int LEVELS = 17;
+  localparam int WINDOW = 32;
 
   logic notch_en;
   logic signed [13:0] a1, a2, b0, b1, b2;
   logic [15:0] therm_word;
   logic [186:0] cand;
   logic [4:0] dout_word;
+  logic overload;
 
   for (genvar j = 0; j < 16; j++) begin : input_bit
     assign therm_word[j] = therm[j];
@@ -62,9 +65,9 @@ module resonator_cosim (
     assign dout[j] = dout_word[j];
   end
 
-  resonator dut (
+  dacnotch_logic dut (
     .clk, .rst_n, .notch_en, .a1, .a2, .b0, .b1, .b2,
-    .therm(therm_word), .cand, .dout(dout_word)
+    .therm(therm_word), .cand, .dout(dout_word), .overload
   );
 
   // FILE READING
@@ -104,8 +107,11 @@ module resonator_cosim (
   integer state_p, state_u_previous, state_y_previous;
   integer state_pattern [LEVELS];
   integer state_error [LEVELS];
+  integer state_overload, state_run;
+  integer state_flag [WINDOW];
   logic [LEVELS-1:0][10:0] state_patterns;
   logic [LEVELS-1:0][12:0] state_errors;
+  logic [WINDOW-1:0] state_history;
 
   initial begin
     string found;
@@ -130,6 +136,13 @@ module resonator_cosim (
     for (int i = 0; i < LEVELS; i++)
       if ($fscanf(fd, "%d", state_error[i]) != 1)
         $fatal(1, "resonator.state: error %0d missing", i);
+    state_overload = scalar("resonator.state", "overload");
+    state_run = scalar("resonator.state", "run");
+    if ($fscanf(fd, "%s", found) != 1 || found != "history")
+      $fatal(1, "resonator.state: expected history");
+    for (int i = 0; i < WINDOW; i++)
+      if ($fscanf(fd, "%d", state_flag[i]) != 1)
+        $fatal(1, "resonator.state: history %0d missing", i);
     if ($fscanf(fd, "%s", found) == 1)
       $fatal(1, "resonator.state: text after the last register");
     $fclose(fd);
@@ -144,6 +157,12 @@ module resonator_cosim (
       state_patterns[i] = state_pattern[i];
       state_errors[i] = state_error[i];
     end
+    range_check("resonator.state", "overload", state_overload, 0, 1);
+    range_check("resonator.state", "run", state_run, 0, 15);
+    for (int i = 0; i < WINDOW; i++) begin
+      range_check("resonator.state", "history", state_flag[i], 0, 1);
+      state_history[i] = state_flag[i];
+    end
   end
 
   // STATE LOAD
@@ -151,17 +170,20 @@ module resonator_cosim (
   // clock edge after rst_n rises is the model's next edge. The arrays are loaded whole,
   // because an indexed hierarchical store hangs Icarus under d_cosim.
   always @(posedge rst_n) begin
-    dut.a1_r = state_a1;
-    dut.a2_r = state_a2;
-    dut.b0_r = state_b0;
-    dut.b1_r = state_b1;
-    dut.b2_r = state_b2;
-    dut.k1_r = state_k1;
-    dut.p_r = state_p;
-    dut.u_previous_r = state_u_previous;
-    dut.dout = state_y_previous;
-    dut.pattern_r = state_patterns;
-    dut.error_r = state_errors;
+    dut.notch.a1_r = state_a1;
+    dut.notch.a2_r = state_a2;
+    dut.notch.b0_r = state_b0;
+    dut.notch.b1_r = state_b1;
+    dut.notch.b2_r = state_b2;
+    dut.notch.k1_r = state_k1;
+    dut.notch.p_r = state_p;
+    dut.notch.u_previous_r = state_u_previous;
+    dut.notch.dout = state_y_previous;
+    dut.notch.pattern_r = state_patterns;
+    dut.notch.error_r = state_errors;
+    dut.monitor.overload = state_overload;
+    dut.monitor.run_r = state_run;
+    dut.monitor.history_r = state_history;
   end
 
 endmodule

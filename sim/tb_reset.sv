@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Reset test: every resonator output is known once reset is asserted, whatever the inputs.
+// Reset test: every logic output is known once reset is asserted, whatever the inputs.
 module tb_reset;
 
   localparam realtime PERIOD = 15.625;
@@ -10,11 +10,12 @@ module tb_reset;
   logic [15:0] therm;
   logic [186:0] cand;
   logic signed [4:0] dout;
+  logic overload;
 
   integer unknown_outputs = 0;
   integer checks = 0;
 
-  resonator dut (.*);
+  dacnotch_logic dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -24,6 +25,7 @@ module tb_reset;
       if (cand[j] !== 1'b0 && cand[j] !== 1'b1) unknown_outputs = unknown_outputs + 1;
     for (int j = 0; j < 5; j++)
       if (dout[j] !== 1'b0 && dout[j] !== 1'b1) unknown_outputs = unknown_outputs + 1;
+    if (overload !== 1'b0 && overload !== 1'b1) unknown_outputs = unknown_outputs + 1;
   endtask
 
   task automatic unknown_inputs();
@@ -60,6 +62,14 @@ module tb_reset;
       @(posedge clk);
       #1;
       therm = (17'd1 << ((n * 7) % 17)) - 17'd1;
+      check();
+    end
+
+    // SATURATED RUN, OVERLOAD RAISED
+    for (int n = 0; n < 24; n++) begin
+      @(posedge clk);
+      #1;
+      therm = n[0] ? 16'hffff : 16'h0000;
       check();
     end
 

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Self-checking testbench of the resonator against vectors from the bit-true model.
+// Self-checking testbench of the logic against vectors from the bit-true model.
 module tb_resonator;
 
   localparam realtime PERIOD = 15.625;
@@ -11,26 +11,33 @@ module tb_resonator;
   logic [15:0] therm;
   logic [186:0] cand;
   logic signed [4:0] dout;
+  logic overload;
+  logic clear_at_edge;
 
-  resonator dut (.*);
+  dacnotch_logic dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
+  // the clear acts at the edge, so it is taken just before the registers move
+  always @(posedge clk) clear_at_edge <= dut.clear;
+
   // VECTORS
-  // one line a cycle, hex: rst_n notch_en a1 a2 b0 b1 b2 therm, then dout and cand after the next edge
+  // one line a cycle, hex: rst_n notch_en a1 a2 b0 b1 b2 therm, then dout, cand and overload after
+  // the next edge, and whether that edge cleared the resonator
   logic [0:0] next_rst_n, next_notch_en;
   logic [13:0] next_a1, next_a2, next_b0, next_b1, next_b2;
   logic [15:0] next_therm;
   logic [4:0] expected_dout;
   logic [186:0] expected_cand;
+  logic [0:0] expected_overload, expected_clear;
 
   string path;
   integer fd, fields, cycles, failures;
 
   function automatic integer read_line();
-    return $fscanf(fd, "%h %h %h %h %h %h %h %h %h %h\n", next_rst_n, next_notch_en,
+    return $fscanf(fd, "%h %h %h %h %h %h %h %h %h %h %h %h\n", next_rst_n, next_notch_en,
                    next_a1, next_a2, next_b0, next_b1, next_b2, next_therm,
-                   expected_dout, expected_cand);
+                   expected_dout, expected_cand, expected_overload, expected_clear);
   endfunction
 
   initial begin
@@ -46,7 +53,7 @@ module tb_resonator;
     forever begin
       fields = read_line();
       if (fields == -1 || (fields == 0 && $feof(fd))) break;
-      if (fields != 10) $fatal(1, "%s: malformed line after cycle %0d", path, cycles);
+      if (fields != 12) $fatal(1, "%s: malformed line after cycle %0d", path, cycles);
 
       // inputs for the period before the edge
       #(SETTLE);
@@ -61,11 +68,13 @@ module tb_resonator;
 
       @(posedge clk);
       #(SETTLE / 2);
-      if (dout !== expected_dout || cand !== expected_cand) begin
+      if (dout !== expected_dout || cand !== expected_cand || overload !== expected_overload
+          || clear_at_edge !== expected_clear) begin
         failures = failures + 1;
         if (failures <= 10)
-          $display("cycle %0d: dout %h cand %h, expected %h %h", cycles, dout, cand,
-                   expected_dout, expected_cand);
+          $display("cycle %0d: dout %h cand %h overload %b clear %b, expected %h %h %b %b", cycles,
+                   dout, cand, overload, clear_at_edge, expected_dout, expected_cand,
+                   expected_overload, expected_clear);
       end
       cycles = cycles + 1;
       @(negedge clk);

@@ -40,7 +40,7 @@ voltages of the operating point; the loop then starts from the settled state of 
 | clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.23 / 1.21 ns | 1.89 / 1.90 ns | 0.92 / 0.91 ns | 2.01 / 1.99 ns | `make path`, flash extracted |
 | earliest select opening (deadline of the candidate register) | | 0.84 ns | 1.26 ns | 0.59 ns | 1.19 ns | `make path`, flash extracted |
 | switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
-| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.97 mV (9 of 10) | 6.48 mV | `offset`, flash extracted |
+| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.98 mV | 6.48 mV | `offset`, flash extracted |
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
 | lowest phase margin of any amplifier loop | ≥ 45° | 65.9° | 69.2° | 57.7° | 66.4° | `stab`, flash extracted |
 | bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0003 | 1.0142 | 1.0000 | 1.0055 | `startup` |
@@ -119,6 +119,9 @@ ceiling saved 15 % but changed 82 of the 150 codes of the typical loop run, so i
 | `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
 | `dacnotch` | `cells/dacnotch.spice` | top level: R_in, C_int, wiring, wire loads |
 | `resonator` | `rtl/resonator.sv` | resonator, 17 look-ahead candidates decoded to the DAC's switch pattern, saturating requantizer, `dout` |
+| `overload_monitor` | `rtl/overload_monitor.sv` | `overload` over the last 32 decisions, and the resonator clear on the 16th decision in a row at ±8 |
+| `dacnotch_logic` | `rtl/dacnotch_logic.sv` | logic top level: the resonator and its overload monitor |
+| real-number model | `model/dacnotch_model.sv`, run by `python3 -m dacnotch.svmodel` | the loop in closed form between the edge and both DAC switching instants, with the logic RTL inside (Icarus) |
 
 ## Ports
 
@@ -131,6 +134,7 @@ ceiling saved 15 % but changed 82 of the 150 codes of the typical loop run, so i
 | `notch_en` | in | 1 enables the cancellation loop |
 | `a1`, `a2`, `b0`, `b1`, `b2` | in | resonator coefficients, 14-bit two's complement, 12 fraction bits |
 | `dout[4:0]` | out | output code, two's complement −8…+8, registered on the rising edge of `clk` |
+| `overload` | out | 1 while more than 8 of the last 32 codes of `dout` are ±8, registered on the rising edge of `clk` |
 | `vdda`, `vssa`, `vddd`, `vssd` | supply | 1.62 to 1.98 V |
 
 ## Running it
