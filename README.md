@@ -98,14 +98,16 @@ What is not met or not built yet is listed in `signoff/pending`, each row with i
 
 ### Run time
 
-The whole CI run (`.ci/run` on commit 0f4d38e, 8 cores, a fresh clone with an empty HOME) took 93.1
-minutes of wall time and 387 CPU-minutes, and for its first 40 minutes an extra tone run shared the cores.
-It ended `SIGNOFF FAIL` on `signoff/dacnotch.toml`, because one offset sample at ff_cold gave no value and
-that row was not yet listed in `signoff/pending`, and `SIGNOFF PASS` on `signoff/flash.toml`. Both
-run-time limits of CI (60 minutes of wall time, 150 CPU-minutes) are missed. The critical path is the
+The whole CI run (`.ci/run` on commit 3c49ed3, 8 cores, a fresh clone with an empty HOME) took 92.7
+minutes of wall time and 356 CPU-minutes, with a flow run on two niced threads sharing the cores for most
+of it. It ended `SIGNOFF OPEN` on `signoff/dacnotch.toml` (every failing row listed in `signoff/pending`)
+and `SIGNOFF PASS` on `signoff/flash.toml`. Both run-time limits of CI (60 minutes of wall time, 150
+CPU-minutes) are missed, and a 2-core machine would need about three hours. The critical path is the
 `tone` run on the extracted array (about 90 minutes of wall time for 576 cycles, against 55 on the
-schematic), and the 50 offset samples on the extracted array take about 2 CPU-minutes each. A 1 ns step
-ceiling saved 15 % but changed 82 of the 150 codes of the typical loop run, so it is not used.
+schematic). The four loop runs take 27 to 41 minutes each, ff_cold the longest, and the 50 offset samples
+on the extracted array about 4 CPU-minutes each. A 1 ns step ceiling saved 15 % but changed 82 of the 150
+codes of the typical loop run, so it is not used, and Gear integration took 28 % more time points than
+the trapezoidal rule on a 19-cycle stretch of the typical loop.
 
 ## Blocks
 
