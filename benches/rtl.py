@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from dacnotch import resonator as rtl_model  # noqa: E402
 
 BUILD = ROOT / "build" / "rtl"
-RTL = ["rtl/resonator.sv", "rtl/overload_monitor.sv", "rtl/dacnotch_logic.sv"]
+RTL = list(rtl_model.RTL_SOURCES)
 SAMPLE_RATE = 64e6
 Q = 24
 SEED = 20261220

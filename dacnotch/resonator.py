@@ -12,6 +12,9 @@ LEVELS = 17
 COMPARATORS = 16
 PATTERN_BITS = 11
 
+# logic RTL, in compile order, relative to the project's root
+RTL_SOURCES = ("rtl/resonator.sv", "rtl/overload_monitor.sv", "rtl/dacnotch_logic.sv")
+
 # OVERLOAD AND CLEAR
 WINDOW = 32             # decisions seen by the overload monitor, the latest included
 OVERLOAD_LIMIT = 8      # overload is raised above this count of +/-8 in the window

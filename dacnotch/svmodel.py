@@ -13,8 +13,7 @@ from dacnotch import loopmodel, measure
 from dacnotch import resonator as logic
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = tuple(ROOT / name for name in ("model/tb_model.sv", "model/dacnotch_model.sv", "rtl/dacnotch_logic.sv",
-                                         "rtl/overload_monitor.sv", "rtl/resonator.sv"))
+SOURCES = tuple(ROOT / name for name in ("model/tb_model.sv", "model/dacnotch_model.sv") + logic.RTL_SOURCES)
 TOP = "tb_model"
 IMAGE = "dacnotch_model.vvp"
 BUILD = ROOT / "build" / "model"

@@ -11,8 +11,7 @@ from dacnotch import resonator as logic
 
 ROOT = Path(__file__).resolve().parents[1]
 WORDS_12MHZ = {"a1": 3058, "a2": 3897, "b0": 2883, "b1": -4867, "b2": -2189}
-SOURCES = ["rtl/resonator.sv", "rtl/overload_monitor.sv", "rtl/dacnotch_logic.sv",
-           "sim/resonator_cosim.sv", "sim/tb_cosim.sv"]
+SOURCES = [*logic.RTL_SOURCES, "sim/resonator_cosim.sv", "sim/tb_cosim.sv"]
 
 
 def pins(words=WORDS_12MHZ):

@@ -129,8 +129,7 @@ def compile_cosim(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is needed for the wrapper check")
     binary = tmp_path / "tb_cosim.vvp"
-    sources = ["rtl/resonator.sv", "rtl/overload_monitor.sv", "rtl/dacnotch_logic.sv",
-               "sim/resonator_cosim.sv", "sim/tb_cosim.sv"]
+    sources = [*logic.RTL_SOURCES, "sim/resonator_cosim.sv", "sim/tb_cosim.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in sources],
                    check=True)
     return binary
