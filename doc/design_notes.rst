@@ -161,6 +161,19 @@ Real-number model against the Python loop model
    register and the select; a register later than the select would move a switch line twice, which the
    model does not show.
 
+Resonator update three periods long at the slow corner
+   In a first run of the stock flow at 64 MHz (outside CI) the path from the state registers through
+   k1·y, the 40-bit sum, its saturation, the 17 candidate adders, rounding and the error clamp took
+   50.2 ns at ss_100C_1v60, 33.6 ns over the period, about 30 ns of it in the kit's full and half adders.
+   The RTL does not yet bring y in through precomputed constants as planned. Not mended yet.
+
+Candidates later than the select
+   In the same run the candidate registers sit behind a four-level clock tree (0.64 ns fast, 1.55 ns
+   slow), so the candidates settle 1.19 ns (fast) and 3.27 ns (slow) after the clock pin, while the select
+   opens 0.59 ns after it at ff_cold. The path bench had taken one register delay from the clock pin.
+   Not mended yet; a later select opening or a separate clock branch for the candidate registers are the
+   candidates for a fix.
+
 Co-simulated loop
 -----------------
 
