@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,14 +6,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dacnotch import loopbench, measure  # noqa: E402
+from dacnotch import linearity, loopbench, measure  # noqa: E402
 
 PERIOD = loopbench.PERIOD
 FIRST_EDGE = 4e-9
 CYCLES = 16
-VCM = 0.9
 VREF = 1.2
-STEP_VOLTS = 0.060
+SUMMING_VOLTS = 0.9
+NEAR_VOLTS = 0.003
 CANDIDATES = 17
 BITS = 11
 SEED = 7
@@ -23,25 +21,54 @@ SEED = 7
 REGISTER_NS = {"tt": 0.29, "ss_hot": 0.62, "ff_cold": 0.18, "ss_cold": 0.67}
 LOGIC_OHMS = 1000
 SOURCE_OHMS = 200
+# comparator j is wired to the taps (j - 8.5) ladder steps from the centre, as in the flash
+TAPS = (["ladder_bottom"] + [f"tap_n_{k}" for k in range(7, 0, -1)] + [f"tap_p_{k}" for k in range(1, 8)]
+        + ["ladder_top"])
+NOMINAL_THRESHOLDS = (np.arange(1, 17) - 8.5) * 0.060
 
 
 def stimulus(rng):
-    """Decision levels and candidate patterns of every period. Every fourth level sits 3 mV from a
-    threshold, so the slowest decisions are in the record too."""
+    """Decision code and candidate patterns of every period."""
     codes = rng.integers(-8, 9, CYCLES)
-    levels = codes * STEP_VOLTS
-    near = np.arange(CYCLES) % 4 == 3
-    thresholds = (np.clip(codes, -7, 8) - 0.5) * STEP_VOLTS
-    levels[near] = thresholds[near] + 0.003
     patterns = rng.integers(0, 2, (CYCLES, CANDIDATES, BITS))
-    return levels, patterns
+    return codes, patterns
+
+
+def ladder_thresholds(text):
+    """Differential threshold of each comparator from the tap voltages that the operating point printed."""
+    try:
+        values = linearity.read_values(text, TAPS)
+    except linearity.LinearityError as error:
+        raise loopbench.BenchError(f"ladder: {error}") from None
+    volts = np.array([values[name] for name in TAPS])
+    limits = volts - volts[::-1]
+    if np.any(np.diff(limits) <= 0):
+        raise loopbench.BenchError("the comparator thresholds do not rise from comparator 1 to 16")
+    return limits
+
+
+def input_levels(codes, limits):
+    """Differential input of each period: the middle of its code's step, and in every fourth period
+    3 mV above the threshold below it (code -8 takes comparator 1's), so the slowest decisions are in
+    the record too."""
+    codes = np.asarray(codes)
+    limits = np.asarray(limits, dtype=float)
+    if limits.shape != (16,) or not np.all(np.isfinite(limits)) or np.any(np.diff(limits) <= 0):
+        raise loopbench.BenchError("sixteen rising thresholds are needed")
+    if np.any((codes < -8) | (codes > 8)):
+        raise loopbench.BenchError("a code lies outside -8..8")
+    bounds = np.concatenate([[2 * limits[0] - limits[1]], limits, [2 * limits[-1] - limits[-2]]])
+    levels = (bounds[codes + 8] + bounds[codes + 9]) / 2
+    near = np.arange(codes.size) % 4 == 3
+    levels[near] = limits[np.clip(codes[near], -7, 8) + 7] + NEAR_VOLTS
+    return levels
 
 
 def pwl(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
 
-def deck(header, netlist, vdd, corner, levels, patterns):
+def deck(header, netlist, vdd, corner, levels, limits, patterns, control):
     register = REGISTER_NS[corner] * 1e-9
     edges = FIRST_EDGE + PERIOD * np.arange(CYCLES)
     stop = edges[-1] + PERIOD
@@ -57,14 +84,14 @@ def deck(header, netlist, vdd, corner, levels, patterns):
     lines += ["* CLOCK", f"vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE - 50e-12:.6e} 100p 100p "
               f"{PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})", "rclk clk_source clk 50", ""]
 
-    # integrator output moves in mid-period, as in the loop
-    points_p, points_n = [(0, VCM + levels[0] / 2)], [(0, VCM - levels[0] / 2)]
+    # integrator output moves in mid-period, as in the loop. Its common mode follows vcm, as the op-amp's
+    # common-mode loop holds it there; vcm settles over the first cycles and is sensed, not loaded.
+    points = [(0, levels[0])]
     for n in range(1, CYCLES):
         change = edges[n] - PERIOD / 2
-        points_p += [(change, VCM + levels[n - 1] / 2), (change + 0.5e-9, VCM + levels[n] / 2)]
-        points_n += [(change, VCM - levels[n - 1] / 2), (change + 0.5e-9, VCM - levels[n] / 2)]
-    lines += ["* INTEGRATOR OUTPUT", f"vip inp_source 0 pwl({pwl(points_p)})",
-              f"vin inn_source 0 pwl({pwl(points_n)})",
+        points += [(change, levels[n - 1]), (change + 0.5e-9, levels[n])]
+    lines += ["* INTEGRATOR OUTPUT", f"vlevel level 0 pwl({pwl(points)})",
+              "bip inp_source 0 v = v(vcm) + v(level) / 2", "bin inn_source 0 v = v(vcm) - v(level) / 2",
               f"rip inp_source intp {SOURCE_OHMS}", f"rin inn_source intn {SOURCE_OHMS}", ""]
 
     thermometer = " ".join(f"q{j}" for j in range(1, 17))
@@ -76,7 +103,7 @@ def deck(header, netlist, vdd, corner, levels, patterns):
               f"xd vdda vssa ib_dac {thermometer} {complement} sumn sump dac"]
     switch = " ".join(f"s{i}_{b}" for i in range(CANDIDATES) for b in range(BITS))
     lines += [f"xc vdda vssa ib_cdac vcm {up} {down}", f"+ {switch}", "+ sumn sump cdac"]
-    lines += ["* the integrator's summing nodes", f"vsump sump 0 {VCM}", f"vsumn sumn 0 {VCM}"]
+    lines += ["* the integrator's summing nodes", f"vsump sump 0 {SUMMING_VOLTS}", f"vsumn sumn 0 {SUMMING_VOLTS}"]
     lines += ["* wire loads as in the top level"]
     lines += [f"cwu{j} up{j} 0 8f\ncwd{j} dn{j} 0 8f\ncwq{j} q{j} 0 30f\ncwqb{j} qb{j} 0 30f" for j in range(1, 17)]
     lines.append("")
@@ -99,40 +126,49 @@ def deck(header, netlist, vdd, corner, levels, patterns):
 
     lines.append("* START")
     inner = loopbench.comparator_nets(netlist)
-    lines.append(".nodeset " + " ".join(f"v(xf.{inner(j, 'set')})={vdd if levels[0] > (j - 8.5) * STEP_VOLTS else 0} "
-                                        f"v(xf.{inner(j, 'rst')})={0 if levels[0] > (j - 8.5) * STEP_VOLTS else vdd}"
+    lines.append(".nodeset " + " ".join(f"v(xf.{inner(j, 'set')})={vdd if levels[0] > limits[j - 1] else 0} "
+                                        f"v(xf.{inner(j, 'rst')})={0 if levels[0] > limits[j - 1] else vdd}"
                                         for j in range(1, 17)))
-    saves = ["v(clk)"] + [f"v(q{j})" for j in range(1, 17)] + [f"v(xc.md{b})" for b in range(BITS)]
-    saves += [f"v(xc.sel{i})" for i in range(CANDIDATES)]
-    lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale",
-              "save " + " ".join(saves), f"tran 20p {stop:.6e} 0 0.2n", "wrdata record.txt " + " ".join(saves),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", saves, edges
+    lines += [".options klu", ".control", "set num_threads=1"] + control(stop) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder_control(stop):
+    nets = {"ladder_top": "lad_top", "ladder_bottom": "lad_bot"}
+    nets |= {name: f"xf.{name}" for name in TAPS if name.startswith("tap")}
+    return ["op"] + [f"let {name} = v({nets[name]})" for name in TAPS] + ["print " + " ".join(TAPS)]
+
+
+SAVES = (["v(clk)"] + [f"v(q{j})" for j in range(1, 17)] + [f"v(xc.md{b})" for b in range(BITS)]
+         + [f"v(xc.sel{i})" for i in range(CANDIDATES)])
+
+
+def transient_control(stop):
+    return ["set wr_singlescale", "save " + " ".join(SAVES), f"tran 20p {stop:.6e} 0 0.2n",
+            "wrdata record.txt " + " ".join(SAVES)]
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"not run by signoff: {error}")
+    env = loopbench.environment()
+    corner, folder, vdd = env["SIGNOFF_CORNER"], Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
     if corner not in REGISTER_NS:
-        sys.exit(f"no register delay for corner {corner}")
-    levels, patterns = stimulus(np.random.default_rng(SEED))
-    text, saves, edges = deck(header, netlist, vdd, corner, levels, patterns)
-    (folder / "path.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "path.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "path.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not (folder / "record.txt").exists():
-        sys.exit(f"ngspice failed, see {folder / 'path.log'}")
-    try:
-        figures = path_figures(measure.read_table(folder / "record.txt", saves), vdd, patterns)
-    except (loopbench.BenchError, measure.MeasureError) as error:
-        sys.exit(f"path: {error}")
+        raise loopbench.BenchError(f"no register delay for corner {corner}")
+    codes, patterns = stimulus(np.random.default_rng(SEED))
+    args = (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, corner)
+
+    # LADDER AT THE CORNER
+    # The taps move with the resistor corner, so the levels are placed on this corner's thresholds.
+    start = deck(*args, np.zeros(CYCLES), NOMINAL_THRESHOLDS, patterns, ladder_control)
+    limits = ladder_thresholds(loopbench.run(start, folder, "ladder.sp", "ladder.log", "ladder.log"))
+    levels = input_levels(codes, limits)
+
+    # PATH
+    text = deck(*args, levels, limits, patterns, transient_control)
+    loopbench.run(text, folder, "path.sp", "path.log")
+    figures = path_figures(measure.read_table(folder / "record.txt", SAVES), vdd, patterns)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"path_threshold_step_mv = {np.mean(np.diff(limits)) * 1e3:.4g}")
 
 
 def path_figures(table, vdd, patterns):
@@ -156,4 +192,4 @@ def path_figures(table, vdd, patterns):
 
 
 if __name__ == "__main__":
-    main()
+    loopbench.main_guard(main)

@@ -9,11 +9,10 @@ from dacnotch import loopbench, measure  # noqa: E402
 
 DECK = ROOT / "benches" / "stab.sp"
 FIGURES = ("phase_margin_deg", "crossover_mhz", "dc_gain_db", "gbw_mhz")
-# Left out of the start deck with qref and the flash; the nets only they drive are left out of the nodesets.
-DROPPED = ("xflash", "xqref", "vhold", "vqreg", "iqreg")
+# Left out of the start deck; the ladder ends, which only the flash loads, are left out of the nodesets.
+DROPPED = ("xflash",)
 UNDRIVEN = {"lad_top", "lad_bot"}
 PIN_LOADS = [
-    "xloadqref ib_qref ib_qref vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 as=3.48 ad=3.48 ps=24.58 pd=24.58",
     "xloadflash ib_flash ib_flash vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 as=6.96 ad=6.96 ps=48.58 pd=48.58",
 ]
 
@@ -34,8 +33,8 @@ def split_deck(text):
 
 
 def start_circuit(circuit):
-    """The circuit less qref and the flash, whose bias pins see a diode each as in their cells. It holds
-    every node of the bias, the op-amp and the integrator, and solves in well under a second."""
+    """The circuit less the flash, whose bias pin sees a diode as in its cell. It holds every node of the
+    bias, the op-amp, the integrator and qref, and solves in well under a second."""
     kept, found = [], set()
     for group in loopbench.statements(circuit):
         words = group[0].split()
@@ -50,16 +49,28 @@ def start_circuit(circuit):
     return kept + ["", "* PIN LOADS"] + PIN_LOADS
 
 
-def start_nodesets(vectors):
-    """Nodesets from the start deck's operating point: every node but the diode loads' own and the
-    ladder ends."""
+def held_section(control):
+    """The control lines that set qref's held voltage, from their label to the next one."""
+    try:
+        start = control.index("* HELD VOLTAGE")
+    except ValueError as error:
+        raise loopbench.BenchError("the stability deck has no held-voltage section") from error
+    stop = next((k for k in range(start + 1, len(control)) if control[k].startswith("* ")), None)
+    if stop is None or not any(line.startswith("alter vhold") for line in control[start:stop]):
+        raise loopbench.BenchError("the held-voltage section of the stability deck sets no held voltage")
+    return control[start:stop]
+
+
+def point_nodesets(vectors, left_out=UNDRIVEN):
+    """Nodesets from an operating point: every node but the diode loads' own and those left out, by
+    default the ladder ends, which the start deck does not load."""
     levels = []
     for name, values in sorted(vectors.items()):
         match = re.fullmatch(r"v\(([a-z0-9_.]+)\)", name) or re.fullmatch(r"([a-z0-9_.]+)", name)
         if not match:
             continue
         node = match.group(1)
-        if node in UNDRIVEN or node.startswith("xload") or node in ("0", "gnd"):
+        if node in left_out or node.startswith("xload") or node in ("0", "gnd"):
             continue
         levels.append(f".nodeset v({node})={float(values[-1]):.6g}")
     if not any(level.startswith(".nodeset v(xbias.") for level in levels):
@@ -67,15 +78,23 @@ def start_nodesets(vectors):
     return levels
 
 
+def node_level(vectors, node):
+    """The last value of a node voltage in a raw file's vectors, whichever way the file names it."""
+    for name in (f"v({node})", node):
+        if name in vectors and len(vectors[name]):
+            return float(vectors[name][-1])
+    raise loopbench.BenchError(f"the operating point holds no voltage of {node}")
+
+
 def latch_nodesets(inner):
-    """The comparators in reset: latch and pair drains at the supply, the preamplifier loads one 10 uA
-    drop below it, the decision outputs low and the SR latches set."""
-    levels = []
+    """The comparators in reset behind the clock buffer with its input low: latch and pair drains at the
+    supply, the preamplifier loads one 10 uA drop below it, the decision outputs low and the SR latches
+    set, q high and qb low."""
+    levels = [".nodeset v(xflash.c1)={vdd} v(xflash.c2)=0 v(xflash.c3)={vdd} v(xflash.ck)=0"]
     for j in range(1, 17):
-        high = ["on", "op", "xp", "xn", "set"]
-        fields = [f"v(xflash.{inner(j, net)})={{vdd}}" for net in high]
-        fields += [f"v(xflash.{inner(j, net)})={{vdd - 0.21}}" for net in ("pa", "pb")]
-        fields += [f"v(xflash.{inner(j, 'rst')})=0", f"v(up{j})=0", f"v(dn{j})=0"]
+        fields = loopbench.reset_levels(j, inner, "{vdd}", "{vdd - 0.21}", "xflash.")
+        fields += [f"v(xflash.{inner(j, 'set')})={{vdd}}", f"v(xflash.{inner(j, 'rst')})=0"]
+        fields += [f"v(code{j})={{vdd}}", f"v(codeb{j})=0"]
         levels.append(".nodeset " + " ".join(fields))
     return levels
 
@@ -102,23 +121,37 @@ def main():
     circuit, control = split_deck(DECK.read_text())
 
     # START POINT
+    # The start deck holds qref at its held voltage, because without nodesets on qref's own nodes every
+    # operating point of the whole circuit fell into gmin stepping (73 of the 112 s of the bench at tt).
     lines = header(env, "stability start point") + start_circuit(circuit)
-    lines += [".options klu", ".control", "set num_threads=1", "set filetype=ascii", "op", "write start.raw",
-              ".endc", ".end"]
+    lines += [".options klu", ".control", "set num_threads=1", "set filetype=ascii"] + held_section(control)
+    lines += ["op", "write start.raw", ".endc", ".end"]
     loopbench.run("\n".join(lines) + "\n", folder, "start.sp", "start.log", "start.raw")
-    nodesets = start_nodesets(measure.read_raw(folder / "start.raw"))
+    start = measure.read_raw(folder / "start.raw")
+    nodesets = point_nodesets(start)
+
+    # SETTLED POINT
+    # The whole circuit solved once from the start point gives every node of the loop deck its level, so
+    # that each of the loop deck's 12 operating points converges in about 7 iterations instead of 30.
+    lines = header(env, "stability settled point") + circuit + ["", "* START POINT"] + nodesets
+    # Without the comparators' reset levels the extracted array took every operating point into gmin
+    # stepping, and without those of the clock buffer and the SR latch outputs every one at ff_cold did,
+    # leaving the SR latches midway.
+    lines += latch_nodesets(loopbench.comparator_nets(env["SIGNOFF_NETLIST"]))
+    lines += [".options klu", ".control", "set num_threads=1", "set filetype=ascii",
+              f"alter vhold dc = {node_level(start, 'hold'):.6g}", "op", "write settled.raw", ".endc", ".end"]
+    logs = [loopbench.run("\n".join(lines) + "\n", folder, "settled.sp", "settled.log", "settled.raw")]
+    nodesets = point_nodesets(measure.read_raw(folder / "settled.raw"), left_out=())
 
     # LOOPS
     # Every ac analysis solves the operating point again, and from a cold start each fell into gmin stepping.
-    lines = header(env, "stability of the amplifier loops") + circuit + ["", "* START POINT"] + nodesets
-    # Without the comparators' reset levels the extracted array took every operating point into gmin
-    # stepping (246 s against 75 s of CPU at tt).
-    lines += latch_nodesets(loopbench.comparator_nets(env["SIGNOFF_NETLIST"]))
+    lines = header(env, "stability of the amplifier loops") + circuit + ["", "* SETTLED POINT"] + nodesets
     lines += [".options klu"] + control + [".end"]
-    log = loopbench.run("\n".join(lines) + "\n", folder, "loops.sp", "loops.log", "loops.log")
-    if "gmin stepping" in log:
-        print("note: an operating point of the loop deck fell into gmin stepping", file=sys.stderr)
-    for name, value in figures(log):
+    logs.append(loopbench.run("\n".join(lines) + "\n", folder, "loops.sp", "loops.log", "loops.log"))
+    if any("gmin stepping" in log for log in logs):
+        print("note: an operating point of the settled or the loop deck fell into gmin stepping",
+              file=sys.stderr)
+    for name, value in figures(logs[-1]):
         print(f"{name} = {value:.6g}")
 
 

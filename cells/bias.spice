@@ -72,8 +72,10 @@ xlb o1 da vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 
 xs2 pg o1 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * twice the tail, which leaves o1 near da against the drain-voltage gain of the short xs2
 xs2n pg nbs vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 5 pF Miller capacitor with 11 kOhm in series, whose zero sits in the left half-plane
-xrc o1 cc vssa sky130_fd_pr__res_high_po w=0.35 l=10
+* 5 pF Miller capacitor with 12 kOhm in series, whose zero sits in the left half-plane. 12 kOhm, not 11: at
+* ss_hot 1/gm of xs2 reaches 11 kOhm, and the extra kOhm doubles R_z - 1/gm2 there, which brings the zero
+* down towards the crossover for about 11 degrees more.
+xrc o1 cc vssa sky130_fd_pr__res_high_po w=0.35 l=11
 xcc pg cc sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * PASS DEVICE AND COPIES
@@ -83,6 +85,9 @@ xpass xs pg vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 
 xcp1 ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=24.55 l=1 as=7.119 ad=7.119 ps=49.68 pd=49.68
 * 5 uA for the cascode bias
 xcp2 vcas pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* 0.3 pF puts the pass device's load pole near 10 MHz. Above the Miller zero the amplifier's gain is flat at
+* gm1*(R_z - 1/gm2); without this pole the loop stayed flat up to the parasitic poles and crossed there.
+xcref xs vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * OUTPUT MIRROR
 * cascode bias, leaves 0.3 V across the mirror devices

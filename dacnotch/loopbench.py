@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -102,6 +103,15 @@ def latch_conditions(code, vdd, inner):
     return lines
 
 
+def reset_levels(j, inner, supply, preamplifier, flash, top=""):
+    """Nodesets of comparator j in reset: latch and pair drains at the supply, the preamplifier loads one
+    10 uA drop below it and the decision outputs low. The levels are strings, so that a deck can give them
+    as parameters."""
+    fields = [f"v({flash}{inner(j, net)})={supply}" for net in ("on", "op", "xp", "xn")]
+    fields += [f"v({flash}{inner(j, net)})={preamplifier}" for net in ("pa", "pb")]
+    return fields + [f"v({top}up{j})=0", f"v({top}dn{j})=0"]
+
+
 def select_conditions(pattern, vdd):
     """The cancellation DAC's switch lines for the candidate selected at t = 0. The logic's outputs reach
     the bridges only after the operating point, so without these the DAC starts at its lowest code."""
@@ -169,6 +179,14 @@ def reference_deck(env, periods):
     for condition in qref_conditions(vdd, hold_start(env["SIGNOFF_CORNER"])):
         lines.append(".ic " + condition.replace("xdut.", ""))
     lines.append(".nodeset " + bias_nodesets(vdd))
+    lines.append("* the comparators in reset behind the idle clock, each SR latch set")
+    lines.append(f".nodeset v(xflash.c1)={vdd:g} v(xflash.c2)=0 v(xflash.c3)={vdd:g} v(xflash.ck)=0")
+    inner = comparator_nets(env["SIGNOFF_NETLIST"])
+    for j in range(1, 17):
+        fields = reset_levels(j, inner, f"{vdd:g}", f"{vdd - 0.21:g}", "xflash.")
+        fields += [f"v(xflash.{inner(j, 'set')})={vdd:g}", f"v(xflash.{inner(j, 'rst')})=0",
+                   f"v(q{j})={vdd:g}", f"v(qb{j})=0"]
+        lines.append(".nodeset " + " ".join(fields))
     lines.append(".options klu")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -321,6 +339,12 @@ def deck(env, root, cycles, tones, start, saves, title, references, events=()):
     lines.append("* the bias loop and the flash's clock and bias settle from a cold guess only by gmin stepping")
     for level in reference_nodesets(references["nodes"], fixed):
         lines.append(".nodeset " + level)
+    lines.append("* without the comparators' reset levels the extracted array's operating point fell into gmin")
+    lines.append("* stepping, about 1,000 iterations and 40 s at tt")
+    inner = comparator_nets(env["SIGNOFF_NETLIST"])
+    for j in range(1, 17):
+        lines.append(".nodeset " + " ".join(reset_levels(j, inner, f"{vdd:g}", f"{vdd - 0.21:g}", "xdut.xflash.",
+                                                         "xdut.")))
     lines.append(".save " + " ".join(saves))
     lines.append("")
     lines.append("* ngspice drops trtol to 1 once XSPICE devices are present, which doubles the time points;")
@@ -408,6 +432,16 @@ def main_guard(main):
         main()
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
+    finally:
+        report_cpu()
+
+
+def report_cpu():
+    """CPU seconds of the bench and its simulations, on stderr, where signoff reads no figure."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench cpu: {seconds:.1f} s", file=sys.stderr)
 
 
 def run(deck_text, folder, deck_name="loop.sp", log_name="ngspice.log", output="record.txt"):

@@ -207,6 +207,12 @@ Operating point in gmin stepping
    12 periods at its own corner and sets the loop's nodes from that state. The operating point then takes
    about 4.5 s at tt and ss_cold.
 
+   Once the array was extracted, both the reference run and the loop fell into gmin stepping again (about
+   1,000 iterations and 36 to 44 s at tt for the loop alone). The comparators' own nodes had no start. Both
+   decks now also set every comparator to its reset levels (latch and pair drains at the supply, the
+   preamplifier loads 0.21 V below it, the decision outputs low), and the loop's operating point converges
+   in 37 iterations to the same solution within 10 µV.
+
 Start scaled for the typical corner
    The integrator's start used a fixed 60 mV step and a held-voltage table 4 to 5 % high, so at the slow
    corners (dq about 46 mV) the start was off by up to a quarter of w. The same reference run gives the
@@ -289,13 +295,15 @@ Held voltage without a clock
    point. The deck drives the hold node from a source set to ib·T/(2·C_q), from the bias current and the
    capacitor measured in the same deck.
 
-Ten operating points in gmin stepping
+Twelve operating points in gmin stepping
    The stability bench spent about 80 % of its time in the operating points before its ac analyses, each in
-   gmin stepping. It now solves a start deck without the flash and ``qref`` and sets every node of the full
-   deck from it, with KLU; tt fell from 150 s to 28 s of CPU, about 20 s of it loading the circuit. At
-   ss_cold the operating points still fall into gmin stepping (110 s, from 187 s). With the clock held low
-   the flash's SR latches settle midway or in a mixed state depending on the solver's path, which moves the
-   slow-corner margins by about 0.15°; not mended yet.
+   gmin stepping. A start deck without the flash and ``qref`` first cut tt from 150 s to 28 s of CPU, but
+   once the array was extracted all twelve operating points (2 op, 10 ac) fell into gmin stepping again,
+   about 1,050 iterations each and 112 of the 115 s at tt. ``qref``'s internal nodes had no nodesets, and at
+   ff_cold the flash's clock buffer and SR latch outputs ended midway without them. The start deck now keeps
+   ``qref`` at its held voltage, the latch nodesets cover the clock buffer and q/qb, and a settled deck
+   solves the whole circuit once and seeds every node of the loop deck. Each point converges in about
+   7 iterations and a run costs 25 s at tt. Every margin at the nine corners moved by less than 0.004°.
 
 Plots read by number
    ngspice numbers plots across analysis kinds, so the first AC sweep after two operating points is not
@@ -370,11 +378,19 @@ Main DAC unit mismatch above its target
    The end-point INL is 0.010 to 0.013 LSB (``make dac``, schematic). The model rows will judge what this
    does to the SNDR; not mended yet.
 
-Cancellation DAC's one-unit segment runs strong
-   Without mismatch the 1 I_u segment (4/3 µm) carries 4.5 % (ss_hot) to 11 % (ss_cold) more than a
-   sixteenth of a 16 I_u segment (64/3 µm), which gives 0.05 to 0.13 LSB of end-point INL at the carries.
-   With seed 1 the INL is 0.25 to 0.38 LSB and the DNL 0.23 to 0.37 LSB, in main-DAC steps; the 16-unit
-   segments match to 0.30 to 0.40 % (``make dac``, schematic). Not mended yet.
+Cancellation DAC's one-unit segment ran strong
+   Without mismatch the 1 I_u segment (one 4 µm source) carried 4.5 % (ss_hot) to 11 % (ss_cold) more than
+   a sixteenth of a 16 I_u segment (one 64 µm source), which gave 0.07 to 0.11 LSB of end-point INL at the
+   carries. The kit bins a 4 µm ``pfet_01v8_lvt`` apart from wider ones, and at the same bias the 4 µm bin
+   gives 6.1 % more current a micrometre at tt. The equal 2/0.15 switches added 0.7 %, since they drop
+   0.27 V at 16 I_u and 2 mV at 1 I_u. Every source is now made of the 4 µm unit (one instance a segment,
+   with ``m`` and ``mult`` so that the kit scales the mismatch to the segment's area), and the switches scale
+   with the segment's current. Without mismatch the INL is 0.008 LSB.
+
+   The INL of 0.25 to 0.38 LSB with seed 1 is random mismatch. A 4 × 3 µm unit has a current sigma of
+   2.1 % in the kit (60 instances), 0.5 % for a 16-unit segment, and a Monte Carlo of the segment structure
+   at that sigma gives a median INL of 0.20 LSB and a 90th percentile of 0.29 LSB. Over 24 seeds at tt the
+   INL is 0.09 to 0.34 LSB (median 0.22). The model rows will judge what this does to the SNDR.
 
 Crossed corners
 ---------------
@@ -393,18 +409,27 @@ The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
    88.6° at tt.
 
 Bias regulating loop at high supply
-   At ss, −40 C and 1.98 V the bias loop has 38.9° of phase margin at a 139 MHz crossover, and 51.2° at ff,
-   −40 C and 1.98 V with high R and C; at 1.62 V it keeps 77 to 98° at every crossed corner. The amplifier
-   takes its currents from the supply through 240 kΩ, so they grow with the supply. A likely cause, not yet
-   checked by simulation, is the gain through the 11 kΩ zero resistor, which levels the loop gain out above
-   the Miller pole near gm1·R_z·gm_pass·R_ref, so that the crossover moves out among the parasitic poles.
-   Not mended yet; it stands in ``signoff/pending``.
+   At ss, −40 C and 1.98 V the bias loop had 38.9° of phase margin at a 139 MHz crossover, and 51.2° at ff,
+   −40 C and 1.98 V with high R and C. Above the Miller zero the amplifier's gain is flat at
+   gm1·(R_z − 1/gm2), and the pass stage multiplies it by gm_pass·R_ref (12 to 16) with no pole of its own
+   below the parasitic one near 40 MHz. The amplifier takes its currents from the supply through 240 kΩ,
+   so at high supply 1/gm2 falls to 4.5 kΩ, gm1 rises, and the flat level of 2.2 at tt grows to 4.8 to 6.0,
+   which moved the crossover out among the parasitic poles. A 0.3 pF MIM capacitor on the reference node
+   now puts the pass stage's pole near 10 MHz, and R_z went from 11 to 12 kΩ to win back the margin at
+   the hot corners, where that pole sits below the zero. The bias loop keeps 67.9° or more at the four
+   locked and the five crossed corners (crossover 6 to 43 MHz), and the bias currents did not move.
+   Trimming R_z alone was too sensitive to hold across corners.
 
 Switch line late at ss with low R and C
-   At ss, −40 C and 1.62 V with low R and C a switch line rises 1.99 ns and falls 2.46 ns after the clock
-   pin on the extracted array, against 2.01 and 1.99 ns at ss_cold with the same register delay. The late
-   fall is beyond the 0.15 period that the coefficient table is designed for. The cause has not been
-   traced.
+   At ss, −40 C and 1.62 V with low R and C a switch line fell 2.46 ns after the clock pin, beyond the
+   0.15 period that the coefficient table is designed for. The late step was comparator 3's decision, not
+   the select. The path bench held the integrator's common mode at 0.9 V and placed its levels for a 60 mV
+   step, while the ladder sits on the bias's vcm (0.80 to 0.82 V there) and dq is 49.9 mV. At that corner
+   the preamplifier pair on the low taps is starved, so the 76 mV common-mode error moved comparator 3's
+   threshold by about 42 mV onto a level meant to be mid-step, and the comparator went metastable. The
+   bench now takes the taps from an operating point at the corner, puts each level mid-step of its code and
+   every fourth one 3 mV above the threshold it reads, and holds the input common mode on vcm. The corner
+   then gives 1.95 and 1.83 ns.
 
 Outer comparator at low R and C
    With dq at 72 to 77 mV the offset bench did not bracket comparator 1 at ss and ff with low R and C, nor

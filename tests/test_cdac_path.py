@@ -90,3 +90,74 @@ def test_missing_vector_fails():
     del table["v(xc.md3)"]
     with pytest.raises(KeyError):
         path.path_figures(table, VDD, patterns)
+
+
+# LEVELS ON THE LADDER
+CASES = Path(__file__).resolve().parent / "cases"
+LADDER_LOG = (CASES / "path_ladder_ss_lowrc.log").read_text()
+UNIFORM = (np.arange(1, 17) - 8.5) * 0.060
+
+
+def test_thresholds_from_the_printed_taps():
+    limits = path.ladder_thresholds(LADDER_LOG)
+    assert limits[8] == pytest.approx(0.80713677980 - 0.78220618539)
+    assert limits[0] == pytest.approx(0.60769202455 - 0.98165094064)
+    assert limits == pytest.approx(-limits[::-1])
+    assert np.diff(limits) == pytest.approx(np.full(15, 0.04986), abs=1e-4)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("tap_p_4 = 8.8192856302e-01\n", ""),
+                                  lambda text: text.replace("8.8192856302e-01", "8.81.92e-01"),
+                                  lambda text: text.replace("8.8192856302e-01", "nan"),
+                                  lambda text: text + "tap_n_2 = 7.5727559099e-01\n",
+                                  lambda text: ""])
+def test_missing_or_garbled_taps_fail(edit):
+    with pytest.raises(path.loopbench.BenchError):
+        path.ladder_thresholds(edit(LADDER_LOG))
+
+
+def test_swapped_taps_fail():
+    text = LADDER_LOG.replace("tap_p_", "tap_x_").replace("tap_n_", "tap_p_").replace("tap_x_", "tap_n_")
+    with pytest.raises(path.loopbench.BenchError, match="do not rise"):
+        path.ladder_thresholds(text)
+
+
+def test_levels_in_mid_step_and_near_a_threshold():
+    codes = np.array([0, 3, -8, 7, 8, -2, 5, -8, 1, 2, 4, 8])
+    levels = path.input_levels(codes, UNIFORM)
+    assert levels[[0, 1, 2, 4, 5, 6, 8, 9, 10]] == pytest.approx(codes[[0, 1, 2, 4, 5, 6, 8, 9, 10]] * 0.060)
+    assert levels[3] == pytest.approx(0.390 + 0.003)  # code 7: comparator 15 at 6.5 steps
+    assert levels[7] == pytest.approx(-0.450 + 0.003)  # code -8 takes comparator 1
+    assert levels[11] == pytest.approx(0.450 + 0.003)  # code 8: comparator 16
+
+
+def test_levels_follow_an_uneven_ladder():
+    limits = UNIFORM * 0.83
+    limits[9] += 0.010  # comparator 10 sits 10 mV high
+    codes = np.array([1, 2, 0, 2])
+    levels = path.input_levels(codes, limits)
+    assert levels[0] == pytest.approx((limits[8] + limits[9]) / 2)
+    assert levels[1] == pytest.approx((limits[9] + limits[10]) / 2)
+    assert levels[3] == pytest.approx(limits[9] + 0.003)
+    assert levels[3] > limits[9] and levels[3] < limits[10]
+
+
+@pytest.mark.parametrize("codes, limits", [([0, 9], UNIFORM), ([-9, 0], UNIFORM), ([0, 1], UNIFORM[:15]),
+                                           ([0, 1], UNIFORM[::-1]), ([0, 1], np.where(UNIFORM > 0.2, np.nan, UNIFORM))])
+def test_levels_refuse_bad_codes_or_thresholds(codes, limits):
+    with pytest.raises(path.loopbench.BenchError):
+        path.input_levels(np.array(codes), limits)
+
+
+def test_common_mode_follows_vcm(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt flash_comparator vdda vssa ck nb inp inn ref_a ref_b q qb up dn\n.ends\n")
+    codes, patterns = path.stimulus(np.random.default_rng(path.SEED))
+    levels = path.input_levels(codes, UNIFORM)
+    text = path.deck("header.spice", str(netlist), 1.8, "tt", levels, UNIFORM, patterns, path.transient_control)
+    assert "bip inp_source 0 v = v(vcm) + v(level) / 2" in text
+    assert "bin inn_source 0 v = v(vcm) - v(level) / 2" in text
+    source = next(line for line in text.splitlines() if line.startswith("vlevel "))
+    values = np.array(source[source.index("(") + 1:-1].split(), dtype=float)[1::2]
+    assert values[0] == pytest.approx(levels[0], abs=1e-6)
+    assert values[-1] == pytest.approx(levels[-1], abs=1e-6)

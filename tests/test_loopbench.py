@@ -274,3 +274,11 @@ def test_comparator_nets_fail_without_the_flash(tmp_path):
         loopbench.comparator_nets(garbled)
     with pytest.raises(FileNotFoundError):
         loopbench.comparator_nets(tmp_path / "missing.spice")
+
+
+def test_reset_levels_name_one_comparator_and_its_decision_outputs():
+    fields = loopbench.reset_levels(3, lambda j, net: f"x{j}_{net}", "1.8", "1.59", "xdut.xflash.", "xdut.")
+    assert "v(xdut.xflash.x3_on)=1.8" in fields and "v(xdut.xflash.x3_xn)=1.8" in fields
+    assert "v(xdut.xflash.x3_pa)=1.59" in fields and "v(xdut.xflash.x3_pb)=1.59" in fields
+    assert "v(xdut.up3)=0" in fields and "v(xdut.dn3)=0" in fields
+    assert len(fields) == 8 and not any("x1_" in field or "up1" in field for field in fields)
