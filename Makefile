@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dacnotch.toml
 FLASH_CONFIG := signoff/flash.toml
 CROSSED := benches/crossed.toml
+LATCHED := benches/latched.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_lowrc,ff_highrc,ff_lowrc
 CORES := $(shell nproc)
 SHELL := /bin/bash
@@ -13,7 +14,7 @@ RTL := rtl/resonator.sv rtl/overload_monitor.sv rtl/dacnotch_logic.sv
 COSIM := build/rtl/resonator_cosim.vvp
 LAYOUT := build/gds/flash.gds
 
-.PHONY: all setup rtl cells layout plot test unit signoff typical pending path dac kfactor crossed lowrc tone-ss-cold clean
+.PHONY: all setup rtl cells layout plot test unit signoff typical pending path dac kfactor crossed offset-latched lowrc tone-ss-cold clean
 
 all: rtl cells layout
 
@@ -90,6 +91,15 @@ crossed: setup all
 	  signoff sim -j $(CORES) --samples 2 $(CROSSED) offset_crossed --corner $(CROSSED_CORNERS) --out build/crossed_offset; \
 	  signoff sim -j $(CORES) --samples 10 $(CROSSED) offset_crossed --corner ss_lowrc --out build/crossed_offset_ss_lowrc; } \
 	  | $(RECORD) > records/crossed.txt
+
+# recorded run: offset with each trip bracketed on the latched decision, at the locked corners and the worst
+# crossed one
+offset-latched: setup all
+	mkdir -p records
+	{ echo "# written by make offset-latched (signoff sim, benches/latched.toml, flash extracted, other blocks schematic)"; \
+	  signoff sim -j $(CORES) --samples 3 $(LATCHED) offset_latched --corner tt,ss_hot,ff_cold,ss_cold --out build/latched; \
+	  signoff sim -j $(CORES) --samples 10 $(LATCHED) offset_latched --corner ss_lowrc --out build/latched_ss_lowrc; } \
+	  | $(RECORD) > records/offset_latched.txt
 
 lowrc: setup all
 	mkdir -p records

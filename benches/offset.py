@@ -202,6 +202,15 @@ cvcm vcm 0 {VCM_DECOUPLING}
 """
 
 
+def reset_nodesets(inner, vdd):
+    """The comparators in reset behind the idle clock, each SR latch cleared as its .ic holds it."""
+    lines = [f".nodeset v(xf.c1)={vdd:g} v(xf.c2)=0 v(xf.c3)={vdd:g} v(xf.ck)=0"]
+    for j in range(1, COMPARATORS + 1):
+        fields = loopbench.reset_levels(j, inner, f"{vdd:g}", f"{vdd - 0.21:g}", "xf.")
+        lines.append(".nodeset " + " ".join(fields + [f"v(q{j})=0", f"v(qb{j})={vdd:g}"]))
+    return lines
+
+
 def circuit(header, netlist, vdd, hold, inner, mode="dacnotch", levels=None):
     outputs = " ".join(f"{name}{j}" for name in ("q", "qb", "up", "dn") for j in range(1, 17))
     loads = "\n".join(f"cq{j} q{j} 0 30f\ncqb{j} qb{j} 0 30f\ncup{j} up{j} 0 {DECISION_LOAD}\ncdn{j} dn{j} 0 {DECISION_LOAD}"
@@ -213,6 +222,7 @@ def circuit(header, netlist, vdd, hold, inner, mode="dacnotch", levels=None):
         start = ["* qref's hold starts near its settled value at this corner"]
         if levels is not None:
             start.append(bias_nodesets(levels))
+    start += reset_nodesets(inner, vdd)
     start += [".ic " + condition for condition in conditions]
     newline = "\n"
     return f"""offset of the flash comparators
@@ -569,4 +579,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        loopbench.report_cpu()

@@ -282,6 +282,27 @@ Bypass spoils the ff_cold operating point
    With ``.options bypass=1`` the operating point at ff_cold fell back to gmin stepping and reached a wrong
    state (``lad_top`` at 1.72 V), so the bench does not use it.
 
+The early difference reads the offset low
+   The trip was read from the StrongARM's output difference when its common mode has fallen 0.2 V, before
+   the latch's PMOS pair conducts. A second bench (``benches/offset_latched.py``) brackets each trip within
+   1 mV on the latched decision, with the select's NAND2 gates on up and dn, and uses the early and a later
+   output difference only to steer. On the same samples at tt it reads 8.02 and 7.86 mV against 6.15 and
+   5.79 mV, and 8.17 and 8.24 mV with reltol 1e-4, so the difference is the circuit's. It adds about 5 mV
+   in quadrature, more than the 1 to 2.5 mV estimated for the PMOS pair. At the ss corners and the default
+   reltol the simulated latched trip differed by 3 to 7 mV between odd and even edges, which reltol 1e-4,
+   trtol 1 or a 20 ps step removed. The bench therefore keeps each comparator on one edge parity, tests it
+   after its two neighbours in a fixed order, and runs at reltol 1e-4.
+
+Latched bench run time
+   The latched bench needs 3.9 to 5 tests a comparator and 10 to 15 % filler edges for its order, 63 to 92
+   edges a sample against 45, and each edge costs a third more iterations, since it pauses after every
+   edge to plan the next. A sample takes 144 to 242 s of CPU at the default reltol and about 270 s at tt
+   with reltol 1e-4, against 58 to 66 s for the early-difference bench. A 2 mV bracket saved only 15 % of
+   the edges, and the flash alone with 3 mV brackets still took 82 to 107 s. CI's 200 CPU-minutes cannot
+   carry 50 such samples beside the transistor loops, so CI keeps the early-difference bench and
+   ``make offset-latched`` records the latched figure. The transistor loops run at the default reltol, so
+   their comparators may carry the same numerical error at the ss corners; that has not been checked.
+
 Stability deck
 --------------
 

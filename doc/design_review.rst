@@ -5,8 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
 They worked concrete cases through it and reported faults they could show. The table keeps each finding
 with its failing case, its severity, the fix taken into the design, and the test or run that covers it.
 A second reading of the plan later gave three more cases (S1 to S3). The first transistor loop was then
-read and its slow-corner path simulated with short decks, which gave R12 to R21. Where a covering run does
-not exist yet, the item stands in ``signoff/pending`` with the part that will bring it.
+read and its slow-corner path simulated with short decks, which gave R12 to R21. A later reading took the
+whole CI run on a clean clone, the path deck behind the stock flow's clock tree, the logic timed at the
+flow's corners and the coefficient table in an independent loop model, which gave R22 to R30; a second
+reading of the revised plan gave R31 to R35. Where a covering run does not exist yet, the item stands in
+``signoff/pending`` with the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +202,97 @@ not exist yet, the item stands in ``signoff/pending`` with the part that will br
      - C_DAC stays 7.2 pF; the high-pass corner moved with R_DAC only.
      - ``loop`` and ``tone`` print ``hpf_swing_v`` and the node's lowest and highest voltage
        (``hpf_low_v``, ``hpf_high_v``) against the sinks below it and the unit sources above it.
+   * - R22
+     - Behind the stock flow's four-level clock tree the candidates settle 1.19 to 3.27 ns after the clock
+       pin, after the select opens (0.59 to 1.26 ns), so switch lines move twice again.
+     - serious
+     - Not built yet: the comparators' clock is to come from the clock pin through a delay on the analog
+       supply, sized to the tree's insertion and the candidates' clock-to-output at every corner.
+     - Pending with the logic flow (``candidate_deadline``, ``flow``).
+   * - R23
+     - The resonator's update takes 50 ns register to register at the slow corner against 15.6 ns.
+     - serious
+     - Not built yet: the arithmetic is to change where the function allows, with the bit-true model, the
+       SystemVerilog model and the coefficient generator following.
+     - Pending: ``setup_slack``, ``hold_slack`` and ``routing``.
+   * - R24
+     - The whole CI took 51.1 minutes and 200.7 CPU-minutes on 8 cores with no room for the model and the
+       flow, and on 2 cores the main configuration had one job, about 190 minutes serially.
+     - serious
+     - The main configuration takes every core and the flash configuration one beside it. The stability
+       bench seeds every operating point (115 s to 25 s of CPU at tt), and the loop and reference decks
+       start the comparators at their reset levels (no gmin stepping). Each bench reports its CPU, and the
+       README records the run's time by bench.
+     - The recorded CI run in the README.
+   * - R25
+     - The offset bench reads each trip from the StrongARM's early output difference, which leaves out the
+       latch's PMOS pair, and loads the decision outputs 2 fF light.
+     - serious
+     - A second bench brackets each trip on the latched decision (1 mV) with the select's NAND2 gates as
+       the load, and steers with the early and a later output difference. At tt it reads about 2 mV above
+       the early-difference bench (8.0 against 6.1 mV on one sample, the same at reltol 1e-4), so the PMOS
+       pair and the later stages add more than estimated. It costs 2.5 to 4 times the CPU a sample, and
+       more at the tighter tolerance that the ss corners need, so CI keeps the early-difference bench and
+       the latched figure is a recorded run.
+     - ``make offset-latched`` (records/offset_latched.txt); open in ``signoff/pending`` as
+       ``offset_latched``.
+   * - R26
+     - The phase-margin row is out of reach at 12 MHz under the specification's limits (best 30.0°), and
+       the gain margin is printed at fs/2 only.
+     - serious
+     - Not built yet: third attempt on the characterised model, gain margin at every phase crossing.
+     - Pending: ``phase_margin``.
+   * - R27
+     - The decision time follows the overdrive, so the DACs switch at data-dependent times.
+     - moderate
+     - Not built yet: the model bench is to measure decision time against overdrive.
+     - Pending with the model bench.
+   * - R28
+     - No noise estimate exists.
+     - moderate
+     - Not built yet: a ``.noise`` estimate in the model bench.
+     - Pending with the model bench (``sndr``).
+   * - R29
+     - 30 dB holds only over 59 to 287 kHz around each setting of the table.
+     - moderate
+     - Not built yet: the generator is to answer any frequency in range, and the datasheet to state the
+       width.
+     - Pending with the datasheet.
+   * - R30
+     - The cancellation DAC showed 0.28 to 0.38 LSB of INL with seed 1; records carried a machine path, and
+       the DAC record's first line did not match its make target.
+     - minor
+     - The 1 I_u segment ran 4.5 to 11 % strong, because the kit bins a 4 µm device apart from a 64 µm one,
+       and equal switches added 0.7 %. Every source is now the 4 µm unit and the switches scale with the
+       current, which takes the INL without mismatch from 0.07 to 0.008 LSB. The rest is random mismatch
+       (median 0.20 LSB by Monte Carlo at the kit's unit sigma; 0.19 to 0.25 LSB with seed 1). Every record
+       is written by its make target, which strips the project's folder.
+     - ``make dac`` (records/dac.txt) and every record under records/.
+   * - R31
+     - The comparators' clock delay was sized to the tree's insertion alone and checked at the flow's slow
+       Liberty, not at ss_n40C_1v60.
+     - serious
+     - Not built yet, with R22.
+     - Pending with the logic flow.
+   * - R32
+     - A late decision can be captured half-changed, which corrupts the resonator's state.
+     - serious
+     - Not built yet: therm captured at the comparators' reset edge; a missed decision modelled as a select
+       that stays shut.
+     - Pending with the logic flow and the model bench.
+   * - R33
+     - Multicycle coefficients and a carry-save state break a coefficient change while running.
+     - serious
+     - Not built yet, with R23.
+     - Pending with the logic flow.
+   * - R34
+     - A deep look-ahead needs at least 16 fraction bits in its coefficients.
+     - moderate
+     - Not built yet, with R23.
+     - Pending with the logic flow.
+   * - R35
+     - The CI budget did not add up across the coming benches (283 to 353 CPU-minutes against 200).
+     - serious
+     - One budget: whole CI within 60 minutes and 200 CPU-minutes on 8 cores. Measured by bench in the
+       README; the benches of today are to take 140 of it.
+     - The recorded CI run in the README.

@@ -160,12 +160,13 @@ def test_dacnotch_mode_keeps_bias_and_qref():
     assert "\nxb vdda vssa vref vcm" in deck and "\nxq vdda vssa clk ib_qref vcm lad_top lad_bot qref" in deck
     assert ".ic v(xq.hold)=0.247" in deck
     assert "fflash" not in deck and "ftop" not in deck
+    assert ".nodeset v(xf.c1)=1.8 v(xf.c2)=0" in deck and "v(xf.x16.pa)=1.59" in deck and "v(qb3)=1.8" in deck
 
 
 def test_flash_mode_feeds_the_array_from_the_bench():
     offset_bench = bench()
     deck = offset_bench.circuit("header.sp", "cells.sp", 1.62, 0.188, hierarchical, "flash")
-    assert "\nxb " not in deck and "\nxq " not in deck and "xq." not in deck and ".nodeset" not in deck
+    assert "\nxb " not in deck and "\nxq " not in deck and "xq." not in deck and "v(xb." not in deck
     assert "vhold rv0 0 0.188" in deck
     assert deck.count("sky130_fd_pr__res_high_po") == offset_bench.REFERENCE_UNITS + offset_bench.LADDER_UNITS
     for source in ("fflash ib_flash vssa vrref 1", "ftop vdda lad_top vrv 1", "fbottom lad_bot vssa vrv 1"):

@@ -37,17 +37,17 @@ voltages of the operating point; the loop then starts from the settled state of 
 | peak integrator swing a side | ±0.5 V target | 0.15 V | 0.15 V | 0.21 V | 0.16 V | `loop`, flash extracted |
 | high-pass node, peak swing a side (lowest / highest voltage) | | 0.12 V (0.75 / 0.94 V) | 0.10 V (0.75 / 0.91 V) | 0.14 V (0.73 / 0.98 V) | 0.11 V (0.72 / 0.88 V) | `loop`, flash extracted |
 | clock pin to switch line, worst in the run, rising / falling | | 1.31 / 1.30 ns | 2.03 / 2.03 ns | 0.89 / 0.89 ns | 4.13 / 4.12 ns | `loop`, flash extracted |
-| clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.23 / 1.21 ns | 1.89 / 1.90 ns | 0.92 / 0.91 ns | 2.01 / 1.99 ns | `make path`, flash extracted |
-| earliest select opening (deadline of the candidate register) | | 0.84 ns | 1.26 ns | 0.59 ns | 1.19 ns | `make path`, flash extracted |
+| clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.21 / 1.20 ns | 1.76 / 1.77 ns | 0.87 / 0.85 ns | 1.91 / 1.84 ns | `make path`, flash extracted |
+| earliest select opening (deadline of the candidate register) | | 0.86 ns | 1.23 ns | 0.63 ns | 1.23 ns | `make path`, flash extracted |
 | switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
 | comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.98 mV | 6.48 mV | `offset`, flash extracted |
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
 | lowest phase margin of any amplifier loop | ≥ 45° | 65.9° | 69.2° | 57.7° | 66.4° | `stab`, flash extracted |
 | bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0003 | 1.0142 | 1.0000 | 1.0055 | `startup` |
 | settling to 1 %: qref, ladder, output common mode | | 1.52, 2.19, 3.02 µs | 1.79, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.62, 2.69, 3.60 µs | `startup` |
-| loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.980 | 1.003 | 1.020 | `make kfactor`, flash extracted |
-| main DAC unit sigma, seed 1 | 0.2 % target | 0.32 % | 0.31 % | 0.33 % | 0.44 % | `make dac`, schematic |
-| cancellation DAC end-point INL, seed 1 | | 0.28 LSB | 0.25 LSB | 0.32 LSB | 0.38 LSB | `make dac`, schematic |
+| loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.979 | 1.003 | 1.019 | `make kfactor`, flash extracted |
+| main DAC unit sigma, seed 1 | 0.2 % target | 0.29 % | 0.29 % | 0.30 % | 0.40 % | `make dac`, schematic |
+| cancellation DAC end-point INL, seed 1 | | 0.19 LSB | 0.19 LSB | 0.20 LSB | 0.25 LSB | `make dac`, schematic |
 
 The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
 threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
@@ -113,12 +113,12 @@ the trapezoidal rule on a 19-cycle stretch of the typical loop.
 
 | cell | file | contents |
 |---|---|---|
-| `bias` | `cells/bias.spice` | VREF across R_ref by a regulating amplifier, start-up branch, current sinks to every block, buffered vcm = 0.75·VREF |
+| `bias` | `cells/bias.spice` | VREF across R_ref by a regulating amplifier (Miller compensated, with 0.3 pF on the reference node for the pass stage's pole), start-up branch, current sinks to every block, buffered vcm = 0.75·VREF |
 | `qref` | `cells/qref.spice` | a copy of the reference current integrated on a MIM unit for one clock period, two rotating capacitors and a hold capacitor, V-to-I into the ladder through 16 ladder units |
 | `opamp` | `cells/opamp.spice` | two-stage Miller, fully differential, NMOS LVT input pair, CMFB for each stage |
 | `flash` | `cells/flash.spice`, drawn by `layout/flash.py` | 16 comparators, each a continuous-time double-pair preamplifier, a StrongARM latch and an SR latch (`q`, `qb`), with return-to-zero decision outputs (`up`, `dn`) for the select; resistor ladder centred on vcm, tap decoupling, clock buffer |
 | `dac` | `cells/dac.spice` | 16 PMOS units of I_u = 1.5625 µA, each its own instance, steered by the thermometer code; fixed NMOS sinks |
-| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
+| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u, every source made of one 4 µm unit, switches scaled with the current; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
 | `dacnotch` | `cells/dacnotch.spice` | top level: R_in, C_int, wiring, wire loads |
 | `resonator` | `rtl/resonator.sv` | resonator, 17 look-ahead candidates decoded to the DAC's switch pattern, saturating requantizer, `dout` |
 | `overload_monitor` | `rtl/overload_monitor.sv` | `overload` over the last 32 decisions, and the resonator clear on the 16th decision in a row at ±8 |
@@ -153,6 +153,7 @@ of `requirements.txt` included:
     make dac         # unit sigma and end-point INL of both DACs at every corner, seed 1, into records/dac.txt
     make kfactor     # the loop coefficient k with the op-amp in place at every corner, into records/k.txt
     make crossed     # each block's shortest bench at five crossed corners, into records/crossed.txt
+    make offset-latched  # offset with each trip bracketed on the latched decision, into records/offset_latched.txt
     make lowrc       # the loop at ff, -40 C, 1.62 V with low R and C, into records/loop_ff_lowrc.txt
     make tone-ss-cold  # the tone beside the blocker at ss_cold, into records/tone_ss_cold.txt
 
