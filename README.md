@@ -42,6 +42,7 @@ voltages of the operating point; the loop then starts from the settled state of 
 | switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
 | comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.98 mV | 6.48 mV | `offset`, flash extracted |
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
+| the same, each trip bracketed on the latched decision, mean of 3 samples | ≤ 10 mV | 7.83 mV | 7.70 mV | 8.35 mV | 7.98 mV | `make offset-latched`, flash extracted |
 | lowest phase margin of any amplifier loop | ≥ 45° | 65.9° | 69.2° | 57.7° | 66.4° | `stab`, flash extracted |
 | bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0003 | 1.0142 | 1.0000 | 1.0055 | `startup` |
 | settling to 1 %: qref, ladder, output common mode | | 1.52, 2.19, 3.02 µs | 1.79, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.62, 2.69, 3.60 µs | `startup` |
@@ -76,11 +77,22 @@ Every setting holds 30.50 dB, an in-band deviation within −0.29 to +0.41 dB, a
 0.950 and 6.0 dB of gain margin at fs/2. The phase margin meets 45° up to 6 MHz and falls to 36.1° at
 8 MHz, 26.6° at 10 MHz and 16.3° at 12 MHz (second attempt at that row).
 
-Recorded runs outside CI, each in `records/` with the run named on its first line: the loop at ff, −40 C,
-1.62 V with low R and C (`make lowrc`, schematic, before the array was drawn) had no overload, 30.86 dB,
-dq 72 mV and a peak integrator swing of 0.17 V a side; the tone beside the blocker at ss_cold
-(`make tone-ss-cold`, schematic, before the array was drawn) gave 59.86 dB SNDR. `make crossed` runs each
-block's shortest bench at five crossed corners; what fails there is listed in `signoff/pending`.
+Recorded runs outside CI, each in `records/` with its make target on the first line (flash extracted
+unless marked):
+
+- The loop at ff, −40 C, 1.62 V with low R and C (`make lowrc`, schematic) has no overload, 30.67 dB, dq 74 mV
+  and a peak integrator swing of 0.18 V a side.
+- The tone beside the blocker at ss_cold (`make tone-ss-cold`, schematic) gives 56.17 dB SNDR against 53.68 dB
+  from the loop model at the same phase, with 30.69 dB on the blocker.
+- `make crossed` runs the stability, start-up and path benches at five crossed corners: every amplifier loop
+  keeps 57.8° or more (ff, −40 C, 1.98 V with high R and C), the bias currents are within 0.972 to 1.002 of
+  settled, and a switch line moves at most 1.95 ns after the clock pin (ss, −40 C, 1.62 V with low R and C).
+  Its offset sigmas (early-difference bench) are 5.7 to 8.0 mV with 2 samples a corner, and 7.89 mV with
+  10 samples at ss, −40 C, 1.62 V with low R and C (6.71 to 9.99 mV a sample).
+- `make offset-latched` brackets every trip within 1 mV on the latched decision (reltol 1e-4): 7.83 (tt), 7.70
+  (ss_hot), 8.35 (ff_cold) and 7.98 mV (ss_cold) with 3 samples a corner, and 8.74 mV with 10 samples at ss,
+  −40 C, 1.62 V with low R and C (6.74 to 10.82 mV a sample), about 1 to 2 mV above the early-difference
+  bench that CI runs. A sample costs 230 to 390 s of CPU against about 60 s.
 
 ### Layout
 
