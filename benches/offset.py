@@ -212,18 +212,25 @@ def reset_nodesets(inner, vdd):
 
 
 def circuit(header, netlist, vdd, hold, inner, mode="dacnotch", levels=None):
-    outputs = " ".join(f"{name}{j}" for name in ("q", "qb", "up", "dn") for j in range(1, 17))
     loads = "\n".join(f"cq{j} q{j} 0 30f\ncqb{j} qb{j} 0 30f\ncup{j} up{j} 0 {DECISION_LOAD}\ncdn{j} dn{j} 0 {DECISION_LOAD}"
                       for j in range(1, 17))
-    conditions = [f"v(xf.{inner(j, 'set')})=0 v(xf.{inner(j, 'rst')})={vdd}" for j in range(1, 17)]
     start = []
     if mode == "dacnotch":
-        conditions = [c.replace("xdut.xqref.", "xq.") for c in loopbench.qref_conditions(vdd, hold)] + conditions
         start = ["* qref's hold starts near its settled value at this corner"]
         if levels is not None:
             start.append(bias_nodesets(levels))
-    start += reset_nodesets(inner, vdd)
-    start += [".ic " + condition for condition in conditions]
+    return array_deck(header, netlist, vdd, hold, inner, mode, loads, start, "klu")
+
+
+def array_deck(header, netlist, vdd, hold, inner, mode, loads, start, options):
+    """The array with its references, clock and input sources, its output loads and its start: start
+    lines first, then the comparators in reset and the .ic lines that hold qref's state and the SR
+    latches cleared."""
+    outputs = " ".join(f"{name}{j}" for name in ("q", "qb", "up", "dn") for j in range(1, 17))
+    conditions = [f"v(xf.{inner(j, 'set')})=0 v(xf.{inner(j, 'rst')})={vdd}" for j in range(1, 17)]
+    if mode == "dacnotch":
+        conditions = [c.replace("xdut.xqref.", "xq.") for c in loopbench.qref_conditions(vdd, hold)] + conditions
+    start = start + reset_nodesets(inner, vdd) + [".ic " + condition for condition in conditions]
     newline = "\n"
     return f"""offset of the flash comparators
 .include {header}
@@ -248,7 +255,7 @@ xf vdda vssa clk ib_flash inp inn vcm lad_top lad_bot {outputs} flash
 
 * START
 {newline.join(start)}
-.options klu
+.options {options}
 """
 
 
@@ -529,7 +536,9 @@ def check(text, log):
             raise OffsetError(f"ngspice log says '{found.group(0)}', see {log}")
 
 
-def main():
+def setup():
+    """Mode, header, netlist, supply, run folder and qref's start from the command line and signoff's
+    environment; any that is missing ends the run."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=MODES, default="dacnotch",
                         help="dacnotch: bias and qref from the netlist; flash: the array alone, fed by the bench")
@@ -548,6 +557,11 @@ def main():
     except loopbench.BenchError as error:
         sys.exit(f"offset: {error}")
     directory.mkdir(parents=True, exist_ok=True)
+    return mode, header, netlist, vdd, directory, hold
+
+
+def main():
+    mode, header, netlist, vdd, directory, hold = setup()
     levels = None
     if mode == "dacnotch":
         start = directory / "bias.sp"

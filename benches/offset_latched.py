@@ -1,6 +1,4 @@
-import argparse
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -13,8 +11,8 @@ from dacnotch.latched import Reading, Search, offsets, parse_evaluations, predec
 from dacnotch.offset import OffsetError, rms, worst  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from offset import (BIAS_LOADS, COMPARATORS, DECIDED, FIRST_EDGE, LADDER_UNITS, MAX_STEP, MODES, PERIOD,  # noqa: E402
-                    REFERENCE_UNITS, SENTINEL, SOURCE_OHMS, START, VREF, edge, references, reset_nodesets, taps)
+from offset import (BIAS_LOADS, COMPARATORS, DECIDED, MAX_STEP, PERIOD, SENTINEL, START, VREF,  # noqa: E402
+                    array_deck, edge, setup, taps)
 
 INPUT_DELAY = 0.5e-9  # input change after the falling clock edge, with the comparators in reset
 INPUT_RAMP = 0.1e-9
@@ -188,48 +186,14 @@ def qref_conditions(vdd, hold):
 
 
 def circuit(header, netlist, vdd, hold, inner, select, wiring, mode="dacnotch", levels=None):
-    outputs = " ".join(f"{name}{j}" for name in ("q", "qb", "up", "dn") for j in range(1, COMPARATORS + 1))
     loads = "\n".join(f"cq{j} q{j} 0 {OUTPUT_LOAD}\ncqb{j} qb{j} 0 {OUTPUT_LOAD}" for j in range(1, COMPARATORS + 1))
-    conditions = [f"v(xf.{inner(j, 'set')})=0 v(xf.{inner(j, 'rst')})={vdd}" for j in range(1, COMPARATORS + 1)]
+    loads += f"\n\n* DECISION LOADS\n{wiring}\n{select}"
     start = []
     if mode == "dacnotch":
-        conditions = qref_conditions(vdd, hold) + conditions
         start.append("* qref's hold starts near its settled value at this corner")
         if levels is not None:
             start += start_nodesets(levels)
-    start += reset_nodesets(inner, vdd)
-    start += [".ic " + condition for condition in conditions]
-    newline = "\n"
-    return f"""offset of the flash comparators
-.include {header}
-.include {netlist}
-
-* SUPPLIES
-vdda vdda 0 {{vdd}}
-vssa vssa 0 0
-
-{references(mode, hold)}
-* CLOCK AND INPUT
-vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
-rclk clk_source clk 50
-vp inp_source 0 pwl(0 {loopbench.VCM} 1 {loopbench.VCM})
-vn inn_source 0 pwl(0 {loopbench.VCM} 1 {loopbench.VCM})
-rp inp_source inp {SOURCE_OHMS}
-rn inn_source inn {SOURCE_OHMS}
-
-* ARRAY
-xf vdda vssa clk ib_flash inp inn vcm lad_top lad_bot {outputs} flash
-{loads}
-
-* DECISION LOADS
-{wiring}
-{select}
-
-* START
-{newline.join(start)}
-.options klu reltol={RELTOL}
-.end
-"""
+    return array_deck(header, netlist, vdd, hold, inner, mode, loads, start, f"klu reltol={RELTOL}") + ".end\n"
 
 
 def saves(inner):
@@ -394,24 +358,7 @@ def measure(session, search, vdd, inner, tests):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=MODES, default="dacnotch",
-                        help="dacnotch: bias and qref from the netlist; flash: the array alone, fed by the bench")
-    mode = parser.parse_args().mode
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        directory = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        sys.exit(f"missing environment variable {error}")
-    except ValueError as error:
-        sys.exit(f"SIGNOFF_VDD: {error}")
-    try:
-        hold = loopbench.hold_start(os.environ.get("SIGNOFF_CORNER", ""))
-    except loopbench.BenchError as error:
-        sys.exit(f"offset: {error}")
-    directory.mkdir(parents=True, exist_ok=True)
+    mode, header, netlist, vdd, directory, hold = setup()
     log = directory / "offset.log"
     tests = []
     try:

@@ -39,6 +39,22 @@ Transistor loop too slow for the plan
    from one inverter stage. A cycle now takes about 4.5 s, so the 150-cycle ``loop`` run takes about
    13 minutes and the 576-cycle ``tone`` run about 45 minutes, over the plan's 6 and 20 minutes.
 
+Decks rerun by hand differ from the bench's run
+   signoff runs ngspice with its own ``.spiceinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``), found through
+   ``SPICE_USERINIT_DIR``. A deck rerun by hand without it parsed the loop's netlist in 44 s against 4.6 s,
+   drew other mismatch for the same seed, and gave 65.88° against 64.77° for the op-amp's differential
+   margin at ff_cold. A deck rerun by hand must take that file from the run's ``spice`` folder.
+
+Loop cycle on the extracted array
+   On a 12-cycle stretch of the typical loop the extracted array takes as many time points (about 100 a
+   cycle) and Newton iterations (about 480) as the schematic, but each iteration costs 1.45 to 1.6 times as
+   much, with 9,353 circuit equations against 7,829. Merging the array's parallel fingers and dropping its
+   42 shorted dummies (829 transistors to 539) recovered about 22 % of the transient, while removing its
+   2,696 capacitors saved little. The benches simulate the netlist that signoff extracts, so nothing was
+   changed; an extraction of our own with merged fingers (``m`` with ``mult``, so that mismatch keeps its
+   area scaling) is the candidate. A run's CPU time varies by 30 % with the other work on the machine, so
+   only runs made side by side were compared.
+
 Quantizer
 ---------
 
@@ -296,8 +312,8 @@ The early difference reads the offset low
 Latched bench run time
    The latched bench needs 3.9 to 5 tests a comparator and 10 to 15 % filler edges for its order, 63 to 92
    edges a sample against 45, and each edge costs a third more iterations, since it pauses after every
-   edge to plan the next. A sample takes 144 to 242 s of CPU at the default reltol and about 270 s at tt
-   with reltol 1e-4, against 58 to 66 s for the early-difference bench. A 2 mV bracket saved only 15 % of
+   edge to plan the next. A sample takes 144 to 242 s of CPU at the default reltol and 230 to 390 s with
+   reltol 1e-4 (``make offset-latched``), against 58 to 66 s for the early-difference bench. A 2 mV bracket saved only 15 % of
    the edges, and the flash alone with 3 mV brackets still took 82 to 107 s. CI's 200 CPU-minutes cannot
    carry 50 such samples beside the transistor loops, so CI keeps the early-difference bench and
    ``make offset-latched`` records the latched figure. The transistor loops run at the default reltol, so

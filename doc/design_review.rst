@@ -228,12 +228,13 @@ reading of the revised plan gave R31 to R35. Where a covering run does not exist
      - The offset bench reads each trip from the StrongARM's early output difference, which leaves out the
        latch's PMOS pair, and loads the decision outputs 2 fF light.
      - serious
-     - A second bench brackets each trip on the latched decision (1 mV) with the select's NAND2 gates as
-       the load, and steers with the early and a later output difference. At tt it reads about 2 mV above
-       the early-difference bench (8.0 against 6.1 mV on one sample, the same at reltol 1e-4), so the PMOS
-       pair and the later stages add more than estimated. It costs 2.5 to 4 times the CPU a sample, and
-       more at the tighter tolerance that the ss corners need, so CI keeps the early-difference bench and
-       the latched figure is a recorded run.
+     - A second bench brackets each trip within 1 mV on the latched decision, with the select's NAND2
+       gates as the load, and steers with the early and a later output difference. On the same samples at
+       tt it reads about 2 mV above the early-difference bench (8.02 and 7.86 against 6.15 and 5.79 mV;
+       8.17 and 8.24 at reltol 1e-4), so the PMOS pair and the later stages add more than estimated. At the
+       ss corners it needs reltol 1e-4, and a sample then costs 230 to 390 s of CPU against about 60 s, so
+       CI keeps the early-difference bench and the latched figure is a recorded run: 7.7 to 8.4 mV at the
+       four corners (3 samples) and 8.74 mV at ss, −40 C, 1.62 V with low R and C (10 samples).
      - ``make offset-latched`` (records/offset_latched.txt); open in ``signoff/pending`` as
        ``offset_latched``.
    * - R26

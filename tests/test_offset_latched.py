@@ -27,6 +27,13 @@ def bench():
     return module
 
 
+def early_bench():
+    spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def line(edge, j, vin, ref, early, late, q):
     return f"eval {edge} {j} {vin} {ref} {early} {late} {q}"
 
@@ -288,9 +295,8 @@ def deck(mode="dacnotch", levels=None, vdd=1.8, hold=0.247, tmp_path=None):
 
 
 def test_both_modes_load_the_decisions_with_the_select_and_its_wiring(tmp_path):
-    module = bench()
     written = (tmp_path / "cdac.spice")
-    for mode in module.MODES:
+    for mode in early_bench().MODES:
         text = deck(mode, tmp_path=tmp_path)
         instance = next(l for l in text.splitlines() if l.startswith("xf "))
         assert len(instance.split()) == 1 + 9 + 64 + 1
@@ -334,11 +340,11 @@ def test_dacnotch_mode_keeps_bias_and_qref(tmp_path):
 
 
 def test_flash_mode_feeds_the_array_from_the_bench(tmp_path):
-    module = bench()
+    early = early_bench()
     text = deck("flash", vdd=1.62, hold=0.188, tmp_path=tmp_path)
     assert "\nxb " not in text and "\nxq " not in text and "xq." not in text and "xb." not in text
     assert "vhold rv0 0 0.188" in text
-    assert text.count("sky130_fd_pr__res_high_po") == module.REFERENCE_UNITS + module.LADDER_UNITS
+    assert text.count("sky130_fd_pr__res_high_po") == early.REFERENCE_UNITS + early.LADDER_UNITS
     for source in ("fflash ib_flash vssa vrref 1", "ftop vdda lad_top vrv 1", "fbottom lad_bot vssa vrv 1"):
         assert source in text
     for resistor in ("rflash ib_flash vssa", "rtop vdda lad_top", "rbottom lad_bot vssa", "rvcm vcm_source vcm"):
