@@ -29,6 +29,7 @@ def main():
     tones = [(amplitude, NOTCH_MHZ * 1e6, start["blocker_phase_rad"])]
     text = loopbench.deck(env, ROOT, CYCLES, tones, start, loopbench.SAVES, "dacnotch loop with a blocker",
                           references, loopbench.EVENTS)
+    loopbench.stage_logic(ROOT, folder)
     loopbench.run(text, folder)
 
     # FIGURES

@@ -59,6 +59,7 @@ def main():
              (start["tone0_amplitude_codes"] * loopbench.CODE_VOLTS, TONE_HZ, start["tone0_phase_rad"])]
     text = loopbench.deck(env, ROOT, CYCLES, tones, start, loopbench.SAVES, "dacnotch tone beside a blocker",
                           references, loopbench.EVENTS)
+    loopbench.stage_logic(ROOT, folder)
     loopbench.run(text, folder)
 
     # FIGURES

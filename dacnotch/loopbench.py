@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ STEP_VOLTS = 0.060  # dq, differential, as planned
 R_DAC = coefficients.R_DAC_UNITS * coefficients.R_UNIT
 UNIT_CURRENT = 1.5625e-6
 CANDIDATES = 17
+LOGIC = "resonator_cosim.vvp"
 # qref hold by corner in the loop's starting phase: settled values from 30 periods of bias, qref and the
 # flash alone with C_q of one C_int unit, scaled by C_q's present area; the loop's own reference run starts
 # from it and measures the held voltage again
@@ -46,6 +48,8 @@ FAILURE_PATTERNS = [
     r"FATAL",
     r"IC on non-existent node",
     r"could not find a valid modelname",
+    r"Unable to open input file",
+    r"mismatched XSPICE/co-simulator",
 ]
 
 
@@ -314,8 +318,8 @@ def deck(env, root, cycles, tones, start, saves, title, references, events=()):
     digital_out = [f"d{name}" for name in candidates] + [f"ddout{k}" for k in range(5)]
     lines.append("aresonator [" + " ".join(digital_in) + "]")
     lines.append(node_list("+ ", ["["] + digital_out + ["]"]) + " resonator")
-    lines.append(f'.model resonator d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/resonator_cosim.vvp"] '
-                 'delay=100p')
+    lines.append("* ngspice lowercases this line, so the logic sits in the run folder under a lowercase name")
+    lines.append(f'.model resonator d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=100p')
     lines.append("abridge_out [" + " ".join(digital_out) + "]")
     lines.append(node_list("+ ", ["["] + candidates + [f"dout{k}" for k in range(5)] + ["]"]) + " logic_out")
     lines.append(f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p")
@@ -362,6 +366,15 @@ def deck(env, root, cycles, tones, start, saves, title, references, events=()):
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def stage_logic(root, folder):
+    """Copies the compiled resonator into the run folder, where the loop deck loads it."""
+    source = Path(root) / "build" / "rtl" / LOGIC
+    try:
+        shutil.copyfile(source, Path(folder) / LOGIC)
+    except OSError as error:
+        raise BenchError(f"cannot stage the logic: {error}") from error
 
 
 def selected_pattern(state_path, code, cancel_code):

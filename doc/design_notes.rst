@@ -45,6 +45,13 @@ Decks rerun by hand differ from the bench's run
    drew other mismatch for the same seed, and gave 65.88° against 64.77° for the op-amp's differential
    margin at ff_cold. A deck rerun by hand must take that file from the run's ``spice`` folder.
 
+The logic lost in a folder with capitals
+   ngspice lowercases the d_cosim model line, so a loop run from a folder whose path held a capital letter
+   could not open the compiled resonator. ngspice only warned (input counts 18/0, output counts 192/0), and
+   the loop ran to the end with every candidate stuck, its integrator at the rails. The loop and tone
+   benches now copy the resonator into their run folder and load it by a lowercase name, and both
+   warnings fail the run.
+
 Loop cycle on the extracted array
    On a 12-cycle stretch of the typical loop the extracted array takes as many time points (about 100 a
    cycle) and Newton iterations (about 480) as the schematic, but each iteration costs 1.45 to 1.6 times as

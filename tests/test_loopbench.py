@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -282,3 +284,30 @@ def test_reset_levels_name_one_comparator_and_its_decision_outputs():
     assert "v(xdut.xflash.x3_pa)=1.59" in fields and "v(xdut.xflash.x3_pb)=1.59" in fields
     assert "v(xdut.up3)=0" in fields and "v(xdut.dn3)=0" in fields
     assert len(fields) == 8 and not any("x1_" in field or "up1" in field for field in fields)
+
+
+def test_a_co_simulation_that_did_not_load_fails_the_run():
+    # ngspice only warns when Icarus cannot open the logic, and the loop then runs with no resonator
+    log = ("/tmp/run/resonator_cosim.vvp: Unable to open input file.\n"
+           "Instance: aresonator   Message: Warning: mismatched XSPICE/co-simulator input counts: 18/0.\n")
+    found = [pattern for pattern in loopbench.FAILURE_PATTERNS if re.search(pattern, log)]
+    assert len(found) == 2
+
+
+def test_stage_logic_copies_the_resonator_into_the_run_folder(tmp_path):
+    root = tmp_path / "Project"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "resonator_cosim.vvp").write_text("#! vvp\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    loopbench.stage_logic(root, folder)
+    assert (folder / "resonator_cosim.vvp").read_text() == "#! vvp\n"
+
+
+def test_stage_logic_without_a_build_fails(tmp_path):
+    with pytest.raises(loopbench.BenchError):
+        loopbench.stage_logic(tmp_path, tmp_path)
+
+
+def test_the_loop_deck_loads_the_logic_by_a_lowercase_name_in_its_folder():
+    assert loopbench.LOGIC == loopbench.LOGIC.lower() and "/" not in loopbench.LOGIC

@@ -31,28 +31,28 @@ voltages of the operating point; the loop then starts from the settled state of 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
 | overload cycles in the last 100 of 150 | ≤ 1 | 0 | 0 | 0 | 0 | `loop`, flash extracted |
-| blocker attenuation at 12 MHz | ≥ 30 dB | 30.92 dB | 31.17 dB | 30.74 dB | 30.41 dB | `loop`, flash extracted |
-| analog power | ≤ 14 mW at tt | 5.52 mW | 4.23 mW | 7.40 mW | 3.81 mW | `loop`, flash extracted |
+| blocker attenuation at 12 MHz | ≥ 30 dB | 30.80 dB | 30.81 dB | 30.97 dB | 30.41 dB | `loop`, flash extracted |
+| analog power | ≤ 14 mW at tt | 5.53 mW | 4.23 mW | 7.40 mW | 3.81 mW | `loop`, flash extracted |
 | quantizer step dq | 60 mV planned at tt | 56.7 mV | 43.3 mV | 75.6 mV | 44.3 mV | `loop`, flash extracted |
-| peak integrator swing a side | ±0.5 V target | 0.15 V | 0.15 V | 0.21 V | 0.16 V | `loop`, flash extracted |
-| high-pass node, peak swing a side (lowest / highest voltage) | | 0.12 V (0.75 / 0.94 V) | 0.10 V (0.75 / 0.91 V) | 0.14 V (0.73 / 0.98 V) | 0.11 V (0.72 / 0.88 V) | `loop`, flash extracted |
-| clock pin to switch line, worst in the run, rising / falling | | 1.31 / 1.30 ns | 2.03 / 2.03 ns | 0.89 / 0.89 ns | 4.13 / 4.12 ns | `loop`, flash extracted |
+| peak integrator swing a side | ±0.5 V target | 0.14 V | 0.15 V | 0.19 V | 0.17 V | `loop`, flash extracted |
+| high-pass node, peak swing a side (lowest / highest voltage) | | 0.12 V (0.75 / 0.94 V) | 0.10 V (0.75 / 0.90 V) | 0.14 V (0.73 / 0.98 V) | 0.12 V (0.71 / 0.88 V) | `loop`, flash extracted |
+| clock pin to switch line, worst in the run, rising / falling | | 1.64 / 1.63 ns | 1.97 / 1.99 ns | 0.87 / 0.93 ns | 3.90 / 2.50 ns | `loop`, flash extracted |
 | clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.21 / 1.20 ns | 1.76 / 1.77 ns | 0.87 / 0.85 ns | 1.91 / 1.84 ns | `make path`, flash extracted |
 | earliest select opening (deadline of the candidate register) | | 0.86 ns | 1.23 ns | 0.63 ns | 1.23 ns | `make path`, flash extracted |
 | switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
-| comparator offset sigma, mean of 10 samples | ≤ 10 mV | 5.29 mV | 5.52 mV | 5.98 mV | 6.48 mV | `offset`, flash extracted |
+| comparator offset sigma, mean of 10 samples, trip from the early output difference | ≤ 10 mV | 5.51 mV | 5.73 mV | 6.34 mV | 6.77 mV | `offset`, flash extracted |
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
 | the same, each trip bracketed on the latched decision, mean of 3 samples | ≤ 10 mV | 7.83 mV | 7.70 mV | 8.35 mV | 7.98 mV | `make offset-latched`, flash extracted |
-| lowest phase margin of any amplifier loop | ≥ 45° | 65.9° | 69.2° | 57.7° | 66.4° | `stab`, flash extracted |
-| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0003 | 1.0142 | 1.0000 | 1.0055 | `startup` |
-| settling to 1 %: qref, ladder, output common mode | | 1.52, 2.19, 3.02 µs | 1.79, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.62, 2.69, 3.60 µs | `startup` |
+| lowest phase margin of any amplifier loop | ≥ 45° | 66.1° | 68.3° | 62.5° | 66.4° | `stab`, flash extracted |
+| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0004 | 1.0143 | 1.0000 | 1.0056 | `startup` |
+| settling to 1 %: qref, ladder, output common mode | | 1.49, 2.19, 3.01 µs | 1.73, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.59, 2.69, 3.59 µs | `startup` |
 | loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.979 | 1.003 | 1.019 | `make kfactor`, flash extracted |
 | main DAC unit sigma, seed 1 | 0.2 % target | 0.29 % | 0.29 % | 0.30 % | 0.40 % | `make dac`, schematic |
 | cancellation DAC end-point INL, seed 1 | | 0.19 LSB | 0.19 LSB | 0.20 LSB | 0.25 LSB | `make dac`, schematic |
 
 The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
 threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
-4.1 ns, beyond the coefficient table's 0.15-period box, and the loop still held 30.41 dB with no overload.
+3.9 ns, beyond the coefficient table's 0.15-period box, and the loop still held 30.41 dB with no overload.
 
 The 576-cycle `tone` bench (tt, flash extracted) runs a −3 dBFS tone at 375 kHz beside the +10 dBFS blocker
 and judges the last 512 samples. The SNDR of a 512-sample record moves by some 20 dB with the blocker's
@@ -110,16 +110,29 @@ What is not met or not built yet is listed in `signoff/pending`, each row with i
 
 ### Run time
 
-The whole CI run (`.ci/run` on commit 3c49ed3, 8 cores, a fresh clone with an empty HOME) took 92.7
-minutes of wall time and 356 CPU-minutes, with a flow run on two niced threads sharing the cores for most
-of it. It ended `SIGNOFF OPEN` on `signoff/dacnotch.toml` (every failing row listed in `signoff/pending`)
-and `SIGNOFF PASS` on `signoff/flash.toml`. Both run-time limits of CI (60 minutes of wall time, 150
-CPU-minutes) are missed, and a 2-core machine would need about three hours. The critical path is the
-`tone` run on the extracted array (about 90 minutes of wall time for 576 cycles, against 55 on the
-schematic). The four loop runs take 27 to 41 minutes each, ff_cold the longest, and the 50 offset samples
-on the extracted array about 4 CPU-minutes each. A 1 ns step ceiling saved 15 % but changed 82 of the 150
-codes of the typical loop run, so it is not used, and Gear integration took 28 % more time points than
-the trapezoidal rule on a 19-cycle stretch of the typical loop.
+CI's limits are 60 minutes of wall time and 200 CPU-minutes on 8 cores, for every configuration and
+fault. The whole CI run (`.ci/run` on commit 9fa1c2f, 8 cores, a fresh clone with a copy of the shared
+folder beside it and an empty HOME, nothing else running) took 42.5 minutes of wall time and 171.8
+CPU-minutes (170.3 user, 1.5 system). Each bench prints its own CPU on stderr, which gives the split below
+(CPU-minutes summed over the runs of that bench in the same CI run).
+
+| bench | runs | CPU-minutes | share planned |
+|---|---|---|---|
+| `tone`, 576 cycles at tt | 1 | 40.0 | loops and tone 100 |
+| `loop`, 150 cycles a corner | 4 | 52.6 | |
+| `offset` in `signoff/dacnotch.toml` | 40 | 64.3 | offset 25 |
+| `offset` in `signoff/flash.toml` | 10 | 9.0 | |
+| `stab`, with the Miller capacitor fault | 8 | 2.7 | stability, start-up, logic and other faults 15 |
+| `startup` (wall time, a plain deck) | 4 | 1.8 | |
+| `rtl`, the logic fault, DRC, LVS and extraction of the array | | under 1 | |
+| set-up, build and unit tests | | about 1 | |
+
+The tone run sets the wall time (41.6 minutes from its start), and every other bench has ended after about
+20 minutes. The offset samples cost 1.6 CPU-minutes each in the main configuration under CI's load, against
+about 1 minute alone, and 0.9 in the flash configuration, which stands sources in for bias and `qref`; they
+are the one share over plan. On a 2-core machine the main configuration now takes both cores with the
+flash configuration beside it, so the run should take about 172 / 2 = 86 minutes plus the tone's tail,
+under the 120 minutes that a landing allows; this was estimated, not run.
 
 ## Blocks
 
