@@ -422,14 +422,22 @@ Main DAC unit mismatch above its target
    The end-point INL is 0.010 to 0.013 LSB (``make dac``, schematic). The model rows will judge what this
    does to the SNDR; not mended yet.
 
+Tone SNDR moves with the trajectory
+   In the CI run on 9fa1c2f the tone at tt read 48.81 dB against 56.74 dB in the run before. The same netlist
+   with a 0.41 ns step ceiling gave 57.24 dB, the old cancellation DAC with the new bias gave 48.62 dB, and
+   the segments with equal switches gave 53.45 dB. Within the one run, the 512-sample record reads 48.8 to
+   61.6 dB as its start moves in steps of 16 samples, and 5 to 7 samples of each run sit at ±8. The figure
+   on one record therefore moves by several dB with any change to the trajectory, and its margin over
+   50 dB is smaller than that spread. Not mended: a longer record or fewer samples at ±8 would narrow it.
+
 Cancellation DAC's one-unit segment ran strong
    Without mismatch the 1 I_u segment (one 4 µm source) carried 4.5 % (ss_hot) to 11 % (ss_cold) more than
    a sixteenth of a 16 I_u segment (one 64 µm source), which gave 0.07 to 0.11 LSB of end-point INL at the
    carries. The kit bins a 4 µm ``pfet_01v8_lvt`` apart from wider ones, and at the same bias the 4 µm bin
-   gives 6.1 % more current a micrometre at tt. The equal 2/0.15 switches added 0.7 %, since they drop
-   0.27 V at 16 I_u and 2 mV at 1 I_u. Every source is now made of the 4 µm unit (one instance a segment,
-   with ``m`` and ``mult`` so that the kit scales the mismatch to the segment's area), and the switches scale
-   with the segment's current. Without mismatch the INL is 0.008 LSB.
+   gives 6.1 % more current a micrometre at tt. Every source is now made of the 4 µm unit (one instance a
+   segment, with ``m`` and ``mult`` so that the kit scales the mismatch to the segment's area). Without
+   mismatch the INL is 0.008 LSB. Switches scaled with each segment's current gave the same INL, so every
+   segment keeps the 2/0.15 pair.
 
    The INL of 0.25 to 0.38 LSB with seed 1 is random mismatch. A 4 × 3 µm unit has a current sigma of
    2.1 % in the kit (60 instances), 0.5 % for a 16-unit segment, and a Monte Carlo of the segment structure

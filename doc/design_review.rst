@@ -263,9 +263,8 @@ reading of the revised plan gave R31 to R35. Where a covering run does not exist
      - The cancellation DAC showed 0.28 to 0.38 LSB of INL with seed 1; records carried a machine path, and
        the DAC record's first line did not match its make target.
      - minor
-     - The 1 I_u segment ran 4.5 to 11 % strong, because the kit bins a 4 µm device apart from a 64 µm one,
-       and equal switches added 0.7 %. Every source is now the 4 µm unit and the switches scale with the
-       current, which takes the INL without mismatch from 0.07 to 0.008 LSB. The rest is random mismatch
+     - The 1 I_u segment ran 4.5 to 11 % strong, because the kit bins a 4 µm device apart from a 64 µm one.
+       Every source is now the 4 µm unit, which takes the INL without mismatch from 0.07 to 0.008 LSB. The rest is random mismatch
        (median 0.20 LSB by Monte Carlo at the kit's unit sigma; 0.19 to 0.25 LSB with seed 1). Every record
        is written by its make target, which strips the project's folder.
      - ``make dac`` (records/dac.txt) and every record under records/.

@@ -26,7 +26,9 @@ transistors, with the resonator RTL co-simulated in Icarus through d_cosim. Each
 `qref` and the flash alone for 12 periods at its own corner, which gives the held voltage, dq and the node
 voltages of the operating point; the loop then starts from the settled state of the loop model and runs
 150 clock cycles with a +10 dBFS blocker on the 12 MHz notch. The figures are from the CI run of
-`make test` recorded below, except the rows marked with a make target, which are from that recorded run.
+`make test` recorded below (commit 9fa1c2f), except the rows marked with a make target, which are from
+that recorded run. The loop rows on the final netlist, after the switch change described under Run time,
+differ by up to 0.36 dB.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
@@ -63,10 +65,10 @@ open.
 
 | figure | limit | transistors | loop model, same stimulus |
 |---|---|---|---|
-| SNDR in 1 MHz | ≥ 50 dB | 56.74 dB | 60.59 dB (16 phases: 48.1 to 67.2 dB) |
-| blocker attenuation at 12 MHz | | 30.83 dB | 31.09 dB |
-| samples at ±8 | | 6 of 512 | |
-| peak integrator swing a side | ±0.5 V target | 0.31 V | |
+| SNDR in 1 MHz | ≥ 50 dB | 48.81 dB in the CI run; 53.45 dB after the switch change | 60.59 dB (16 phases: 48.1 to 67.2 dB) |
+| blocker attenuation at 12 MHz | | 30.76 dB; 30.75 dB after | 31.09 dB |
+| samples at ±8 | | 5 of 512 | |
+| peak integrator swing a side | ±0.5 V target | 0.32 V | |
 
 The logic bench has no mismatch and no unknown output after reset (`rtl`, Icarus, 0 / 0).
 
@@ -86,7 +88,8 @@ unless marked):
   from the loop model at the same phase, with 30.69 dB on the blocker.
 - `make crossed` runs the stability, start-up and path benches at five crossed corners: every amplifier loop
   keeps 57.8° or more (ff, −40 C, 1.98 V with high R and C), the bias currents are within 0.972 to 1.002 of
-  settled, and a switch line moves at most 1.95 ns after the clock pin (ss, −40 C, 1.62 V with low R and C).
+  settled, and a switch line moves at most 1.95 ns after the clock pin (ss, −40 C, 1.62 V with low R and C;
+  run with the segments' switches scaled, before they went back to one size).
   Its offset sigmas (early-difference bench) are 5.7 to 8.0 mV with 2 samples a corner, and 7.89 mV with
   10 samples at ss, −40 C, 1.62 V with low R and C (6.71 to 9.99 mV a sample).
 - `make offset-latched` brackets every trip within 1 mV on the latched decision (reltol 1e-4): 7.83 (tt), 7.70
@@ -114,7 +117,14 @@ CI's limits are 60 minutes of wall time and 200 CPU-minutes on 8 cores, for ever
 fault. The whole CI run (`.ci/run` on commit 9fa1c2f, 8 cores, a fresh clone with a copy of the shared
 folder beside it and an empty HOME, nothing else running) took 42.5 minutes of wall time and 171.8
 CPU-minutes (170.3 user, 1.5 system). Each bench prints its own CPU on stderr, which gives the split below
-(CPU-minutes summed over the runs of that bench in the same CI run).
+(CPU-minutes summed over the runs of that bench in the same CI run). It ended `SIGNOFF PASS` on
+`signoff/flash.toml` and `SIGNOFF FAIL` on `signoff/dacnotch.toml`, where every failing row is listed in
+`signoff/pending` except `conversion`, which read 48.81 dB. The same design with a 0.41 ns step ceiling in
+place of 0.4 ns gives 57.24 dB, and the 512-sample record of that CI run reads 48.8 to 61.6 dB as its start
+moves in steps of 16 samples, so the figure moves by several dB with the trajectory. After that run the
+cancellation DAC's segments went back to one switch size (no INL lost); on that netlist `signoff sim` gives
+53.45 dB for the tone and 30.75 (tt), 30.69 (ss_hot), 30.97 (ff_cold) and 30.05 dB (ss_cold) for the loops,
+with no overload. CI was not run whole again after that change.
 
 | bench | runs | CPU-minutes | share planned |
 |---|---|---|---|
@@ -143,7 +153,7 @@ under the 120 minutes that a landing allows; this was estimated, not run.
 | `opamp` | `cells/opamp.spice` | two-stage Miller, fully differential, NMOS LVT input pair, CMFB for each stage |
 | `flash` | `cells/flash.spice`, drawn by `layout/flash.py` | 16 comparators, each a continuous-time double-pair preamplifier, a StrongARM latch and an SR latch (`q`, `qb`), with return-to-zero decision outputs (`up`, `dn`) for the select; resistor ladder centred on vcm, tap decoupling, clock buffer |
 | `dac` | `cells/dac.spice` | 16 PMOS units of I_u = 1.5625 µA, each its own instance, steered by the thermometer code; fixed NMOS sinks |
-| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u, every source made of one 4 µm unit, switches scaled with the current; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
+| `cdac` | `cells/cdac.spice` (written by `cells/cdac.py`) | 7 thermometer segments of 16 I_u and binary 1, 2, 4, 8 I_u, every source made of one 4 µm unit; a transmission-gate select of 17 candidates, each opened by a NAND2 of its neighbouring comparators' decisions, so it is off in reset and a switch line moves once a period; a weak keeper a line; R_DAC = 6 kΩ and C_DAC = 7.2 pF (corner 3.7 MHz) |
 | `dacnotch` | `cells/dacnotch.spice` | top level: R_in, C_int, wiring, wire loads |
 | `resonator` | `rtl/resonator.sv` | resonator, 17 look-ahead candidates decoded to the DAC's switch pattern, saturating requantizer, `dout` |
 | `overload_monitor` | `rtl/overload_monitor.sv` | `overload` over the last 32 decisions, and the resonator clear on the 16th decision in a row at ±8 |
