@@ -265,7 +265,7 @@ reading of the revised plan gave R31 to R35. Where a covering run does not exist
      - minor
      - The 1 I_u segment ran 4.5 to 11 % strong, because the kit bins a 4 µm device apart from a 64 µm one.
        Every source is now the 4 µm unit, which takes the INL without mismatch from 0.07 to 0.008 LSB. The rest is random mismatch
-       (median 0.20 LSB by Monte Carlo at the kit's unit sigma; 0.19 to 0.25 LSB with seed 1). Every record
+       (median 0.20 LSB by Monte Carlo at the kit's unit sigma; 0.21 to 0.28 LSB with seed 1). Every record
        is written by its make target, which strips the project's folder.
      - ``make dac`` (records/dac.txt) and every record under records/.
    * - R31

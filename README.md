@@ -39,7 +39,7 @@ differ by up to 0.36 dB.
 | peak integrator swing a side | ±0.5 V target | 0.14 V | 0.15 V | 0.19 V | 0.17 V | `loop`, flash extracted |
 | high-pass node, peak swing a side (lowest / highest voltage) | | 0.12 V (0.75 / 0.94 V) | 0.10 V (0.75 / 0.90 V) | 0.14 V (0.73 / 0.98 V) | 0.12 V (0.71 / 0.88 V) | `loop`, flash extracted |
 | clock pin to switch line, worst in the run, rising / falling | | 1.64 / 1.63 ns | 1.97 / 1.99 ns | 0.87 / 0.93 ns | 3.90 / 2.50 ns | `loop`, flash extracted |
-| clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.21 / 1.20 ns | 1.76 / 1.77 ns | 0.87 / 0.85 ns | 1.91 / 1.84 ns | `make path`, flash extracted |
+| clock pin to switch line, 3 mV overdrive, rising / falling | ≤ 1.6 ns target | 1.21 / 1.20 ns | 1.77 / 1.77 ns | 0.87 / 0.85 ns | 1.91 / 1.84 ns | `make path`, flash extracted |
 | earliest select opening (deadline of the candidate register) | | 0.86 ns | 1.23 ns | 0.63 ns | 1.23 ns | `make path`, flash extracted |
 | switch lines moving twice in a period (a line left off its level fails the run) | 0 | 0 | 0 | 0 | 0 | `loop` and `make path` |
 | comparator offset sigma, mean of 10 samples, trip from the early output difference | ≤ 10 mV | 5.51 mV | 5.73 mV | 6.34 mV | 6.77 mV | `offset`, flash extracted |
@@ -50,7 +50,7 @@ differ by up to 0.36 dB.
 | settling to 1 %: qref, ladder, output common mode | | 1.49, 2.19, 3.01 µs | 1.73, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.59, 2.69, 3.59 µs | `startup` |
 | loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.979 | 1.003 | 1.019 | `make kfactor`, flash extracted |
 | main DAC unit sigma, seed 1 | 0.2 % target | 0.29 % | 0.29 % | 0.30 % | 0.40 % | `make dac`, schematic |
-| cancellation DAC end-point INL, seed 1 | | 0.19 LSB | 0.19 LSB | 0.20 LSB | 0.25 LSB | `make dac`, schematic |
+| cancellation DAC end-point INL, seed 1 | | 0.21 LSB | 0.21 LSB | 0.21 LSB | 0.28 LSB | `make dac`, schematic |
 
 The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
 threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
