@@ -204,7 +204,7 @@ cvcm vcm 0 {VCM_DECOUPLING}
 
 def reset_nodesets(inner, vdd):
     """The comparators in reset behind the idle clock, each SR latch cleared as its .ic holds it."""
-    lines = [f".nodeset v(xf.c1)={vdd:g} v(xf.c2)=0 v(xf.c3)={vdd:g} v(xf.ck)=0"]
+    lines = [".nodeset " + loopbench.clock_levels(f"{vdd:g}", "xf.")]
     for j in range(1, COMPARATORS + 1):
         fields = loopbench.reset_levels(j, inner, f"{vdd:g}", f"{vdd - 0.21:g}", "xf.")
         lines.append(".nodeset " + " ".join(fields + [f"v(q{j})=0", f"v(qb{j})={vdd:g}"]))

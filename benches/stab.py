@@ -90,7 +90,7 @@ def latch_nodesets(inner):
     """The comparators in reset behind the clock buffer with its input low: latch and pair drains at the
     supply, the preamplifier loads one 10 uA drop below it, the decision outputs low and the SR latches
     set, q high and qb low."""
-    levels = [".nodeset v(xflash.c1)={vdd} v(xflash.c2)=0 v(xflash.c3)={vdd} v(xflash.ck)=0"]
+    levels = [".nodeset " + loopbench.clock_levels("{vdd}", "xflash.")]
     for j in range(1, 17):
         fields = loopbench.reset_levels(j, inner, "{vdd}", "{vdd - 0.21}", "xflash.")
         fields += [f"v(xflash.{inner(j, 'set')})={{vdd}}", f"v(xflash.{inner(j, 'rst')})=0"]

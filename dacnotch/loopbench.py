@@ -116,6 +116,11 @@ def reset_levels(j, inner, supply, preamplifier, flash, top=""):
     return fields + [f"v({top}up{j})=0", f"v({top}dn{j})=0"]
 
 
+def clock_levels(supply, flash):
+    """Nodesets of the flash's clock buffer with its input low."""
+    return f"v({flash}c1)={supply} v({flash}c2)=0 v({flash}c3)={supply} v({flash}ck)=0"
+
+
 def select_conditions(pattern, vdd):
     """The cancellation DAC's switch lines for the candidate selected at t = 0. The logic's outputs reach
     the bridges only after the operating point, so without these the DAC starts at its lowest code."""
@@ -184,7 +189,7 @@ def reference_deck(env, periods):
         lines.append(".ic " + condition.replace("xdut.", ""))
     lines.append(".nodeset " + bias_nodesets(vdd))
     lines.append("* the comparators in reset behind the idle clock, each SR latch set")
-    lines.append(f".nodeset v(xflash.c1)={vdd:g} v(xflash.c2)=0 v(xflash.c3)={vdd:g} v(xflash.ck)=0")
+    lines.append(".nodeset " + clock_levels(f"{vdd:g}", "xflash."))
     inner = comparator_nets(env["SIGNOFF_NETLIST"])
     for j in range(1, 17):
         fields = reset_levels(j, inner, f"{vdd:g}", f"{vdd - 0.21:g}", "xflash.")
