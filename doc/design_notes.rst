@@ -449,8 +449,9 @@ Crossed corners
 
 Each block's shortest bench was run once at five crossed corners (``make crossed``, flash extracted, other
 blocks schematic): ss at −40 C and 1.98 V, ff at 105 C and 1.62 V, ss at −40 C and 1.62 V with low R and C,
-ff at −40 C and 1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The start-up row
-holds at all of them (0.972 to 1.002), and the offset sigma is 6.4 to 9.8 mV (2 samples a corner).
+ff at −40 C and 1.98 V with high R and C, and ff at −40 C and 1.62 V with low R and C. The bias pin
+currents are within 0.972 to 1.002 of settled at all of them, and the offset sigma is 6.4 to 9.8 mV (2
+samples a corner).
 
 The ``qref`` amplifier lost its gain at ff, 105 C and 1.62 V
    The V-to-I loop had no unity-gain crossing there (loop gain −6.7 dB). The follower's gate sits about
@@ -469,7 +470,7 @@ Bias regulating loop at high supply
    which moved the crossover out among the parasitic poles. A 0.3 pF MIM capacitor on the reference node
    now puts the pass stage's pole near 10 MHz, and R_z went from 11 to 12 kΩ to win back the margin at
    the hot corners, where that pole sits below the zero. The bias loop keeps 67.9° or more at the four
-   locked and the five crossed corners (crossover 6 to 43 MHz), and the bias currents did not move.
+   locked and the five crossed corners (crossover 6 to 43 MHz), and the bias pin currents did not move.
    Trimming R_z alone was too sensitive to hold across corners.
 
 Switch line late at ss with low R and C
@@ -513,8 +514,8 @@ vcm and the output common mode settle last
    With the real loads on vcm (the cancellation DAC's high-pass and the ladder decoupling, about 30 pF) the
    vcm buffer comes within 1 % only 2.3 to 3.9 µs after the start of the ramp, slowest at ss_hot, and the
    op-amp's output common mode follows it. Near 2 µs both op-amp outputs sit at about 10 mV while vcm is
-   still low. Every bias current is within 1.3 % of its settled value 3 µs after the ramp, so no change was
-   made.
+   still low. Every bias pin current is within 1.3 % of its settled value 3 µs after the ramp, so no change
+   was made.
 
 Trapezoidal ringing in the start-up deck
    Without the clock the bias pin currents alternated by 1 % between 10 ns steps at ss with low R and C,

@@ -46,11 +46,15 @@ differ by up to 0.36 dB.
 | the same, flash alone (`signoff/flash.toml`) | ≤ 10 mV | 5.18 mV | | | | `offset`, flash extracted |
 | the same, each trip bracketed on the latched decision, mean of 3 samples | ≤ 10 mV | 7.83 mV | 7.70 mV | 8.35 mV | 7.98 mV | `make offset-latched`, flash extracted |
 | lowest phase margin of any amplifier loop | ≥ 45° | 66.1° | 68.3° | 62.5° | 66.4° | `stab`, flash extracted |
-| bias currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0004 | 1.0143 | 1.0000 | 1.0056 | `startup` |
+| bias pin currents 3 µs after a 1 µs ramp, over settled | 0.95 to 1.05 | 1.0004 | 1.0143 | 1.0000 | 1.0056 | `startup` |
 | settling to 1 %: qref, ladder, output common mode | | 1.49, 2.19, 3.01 µs | 1.73, 2.80, 3.94 µs | 1.38, 1.79, 2.32 µs | 1.59, 2.69, 3.59 µs | `startup` |
 | loop coefficient k, op-amp in place (nominal 1) | ±3 % | 0.992 | 0.979 | 1.003 | 1.019 | `make kfactor`, flash extracted |
 | main DAC unit sigma, seed 1 | 0.2 % target | 0.29 % | 0.29 % | 0.30 % | 0.40 % | `make dac`, schematic |
 | cancellation DAC end-point INL, seed 1 | | 0.21 LSB | 0.21 LSB | 0.21 LSB | 0.28 LSB | `make dac`, schematic |
+
+The start-up deck loads the DAC pin with the DAC's reference devices alone. With the whole main DAC on that
+pin its unit current is still outside 0.95 to 1.05 of its settled value 3 µs after a 1 µs ramp at tt, so the
+in-band gain has not settled then.
 
 The worst switch line of a loop run follows a comparator that decides within a few millivolts of its
 threshold; the path bench sets every fourth level 3 mV from a threshold. At ss_cold one such decision took
@@ -87,9 +91,9 @@ unless marked):
 - The tone beside the blocker at ss_cold (`make tone-ss-cold`, schematic) gives 56.17 dB SNDR against 53.68 dB
   from the loop model at the same phase, with 30.69 dB on the blocker.
 - `make crossed` runs the stability, start-up and path benches at five crossed corners: every amplifier loop
-  keeps 57.8° or more (ff, −40 C, 1.98 V with high R and C), the bias currents are within 0.972 to 1.002 of
-  settled, and a switch line moves at most 1.95 ns after the clock pin (ss, −40 C, 1.62 V with low R and C;
-  run with the segments' switches scaled, before they went back to one size).
+  keeps 57.8° or more (ff, −40 C, 1.98 V with high R and C), the bias pin currents are within 0.972 to 1.002
+  of settled, and a switch line moves at most 1.95 ns after the clock pin (ss, −40 C, 1.62 V with low R and
+  C; run with the segments' switches scaled, before they went back to one size).
   Its offset sigmas (early-difference bench) are 5.7 to 8.0 mV with 2 samples a corner, and 7.89 mV with
   10 samples at ss, −40 C, 1.62 V with low R and C (6.71 to 9.99 mV a sample).
 - `make offset-latched` brackets every trip within 1 mV on the latched decision (reltol 1e-4): 7.83 (tt), 7.70
